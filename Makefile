@@ -1,0 +1,48 @@
+# presto-strobe
+
+PYTHON ?= python3
+CONFIG := signoff/presto_strobe.toml
+VVP := build/rtl/conversion_control.vvp
+
+.PHONY: all rtl pulse test pytest signoff logic-bench trigger-sweep clean
+
+all: pulse
+
+# Compile the conversion control for d_cosim
+rtl: $(VVP)
+
+$(VVP): rtl/conversion_control.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# Record the 300 ps pulse at typical, print its codes and plot it
+pulse: rtl
+	signoff sim $(CONFIG) pulse --corner tt
+	$(PYTHON) scripts/plot_pulse.py build/signoff/presto_strobe.sim.pulse/spec/pulse/tt doc/pulse_tt.png
+
+# Check the logic against its reference model
+logic-bench: build/rtl/conversion_control_tb.vvp
+	vvp -n $<
+
+build/rtl/conversion_control_tb.vvp: rtl/conversion_control.sv bench/logic/conversion_control_tb.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# Run the project's own tests, then sign-off
+test: rtl pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+# Step the trigger across one tap interval at slow and fast
+trigger-sweep: rtl
+	$(PYTHON) scripts/trigger_sweep.py slow fast
+
+clean:
+	rm -rf build

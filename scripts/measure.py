@@ -1,0 +1,143 @@
+"""Record measurements of the channel benches."""
+
+import math
+import re
+
+CELLS = 16
+CODE_BITS = 12
+GRID_PS = 250.0
+MIN_SPAN_LSB = 200
+
+
+class MeasureError(Exception):
+    """A record that gives no figure."""
+
+
+def read_figures(text):
+    """Return the 'name = value' lines of an ngspice log as a dict of floats."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            try:
+                figures[match.group(1).lower()] = float(match.group(2))
+            except ValueError as error:
+                raise MeasureError(f"unreadable value in line: {line!r}") from error
+    return figures
+
+
+def logic_level(volts, vdd):
+    """Turn a logic output voltage into 0 or 1, refusing anything between the rails."""
+    if volts < 0.2 * vdd:
+        return 0
+    if volts > 0.8 * vdd:
+        return 1
+    raise MeasureError(f"logic output at {volts:.3f} V is neither low nor high")
+
+
+def read_word(figures, prefix, width, vdd):
+    """Assemble an unsigned word from figures PREFIX_b0 .. PREFIX_b(width-1)."""
+    word = 0
+    for bit in range(width):
+        key = f"{prefix}_b{bit}"
+        if key not in figures:
+            raise MeasureError(f"missing measure {key}")
+        word |= logic_level(figures[key], vdd) << bit
+    return word
+
+
+def read_record(figures, prefix, vdd):
+    """Return (codes by cell, trigger cell, valid, done) of one record's readout."""
+    codes = [read_word(figures, f"{prefix}_c{cell}", CODE_BITS, vdd) for cell in range(CELLS)]
+    trigger_cell = read_word(figures, f"{prefix}_trig", 4, vdd)
+    flags = {}
+    for name in ("valid", "done"):
+        key = f"{prefix}_{name}"
+        if key not in figures:
+            raise MeasureError(f"missing measure {key}")
+        flags[name] = logic_level(figures[key], vdd)
+    return codes, trigger_cell, flags["valid"], flags["done"]
+
+
+def unroll(values, trigger_cell):
+    """Order per-cell values from the oldest sample to the newest."""
+    if len(values) != CELLS:
+        raise MeasureError(f"expected {CELLS} cells, got {len(values)}")
+    if not 0 <= trigger_cell < CELLS:
+        raise MeasureError(f"trigger cell {trigger_cell} out of range")
+    start = (trigger_cell + 1) % CELLS
+    return [values[(start + index) % CELLS] for index in range(CELLS)]
+
+
+def converted_cells(codes):
+    """Count the cells that latched a code; a cleared register reads zero."""
+    return sum(1 for code in codes if code > 0)
+
+
+def corrected(record, flat):
+    """Subtract each cell's pedestal, taken from a flat record, keeping the mean level."""
+    if len(record) != len(flat):
+        raise MeasureError("record and flat record differ in length")
+    mean_flat = sum(flat) / len(flat)
+    return [value - (pedestal - mean_flat) for value, pedestal in zip(record, flat)]
+
+
+def rms_spread(values):
+    """Root mean square deviation from the mean."""
+    if len(values) < 2:
+        raise MeasureError("spread needs at least two values")
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / len(values))
+
+
+def line_fit_error(values):
+    """Largest distance of equally spaced values from their least-squares line."""
+    count = len(values)
+    if count < 3:
+        raise MeasureError("a line fit needs at least three values")
+    positions = range(count)
+    mean_x = (count - 1) / 2
+    mean_y = sum(values) / count
+    slope = (sum((x - mean_x) * (y - mean_y) for x, y in zip(positions, values))
+             / sum((x - mean_x) ** 2 for x in positions))
+    return max(abs(y - (mean_y + slope * (x - mean_x))) for x, y in zip(positions, values))
+
+
+def inl_lsb(ramp_codes, flat_codes, trigger_cell):
+    """Largest error from the fitted line of a slow-ramp record, after pedestal subtraction."""
+    ordered = unroll(corrected(ramp_codes, flat_codes), trigger_cell)
+    span = max(ordered) - min(ordered)
+    if span < MIN_SPAN_LSB:
+        raise MeasureError(f"codes span {span:.0f} LSB, under {MIN_SPAN_LSB}: the ramp gives no figure")
+    return line_fit_error(ordered)
+
+
+def crossing_times(values, level, spacing):
+    """Times where equally spaced samples cross a level, rising first, by linear interpolation."""
+    rising = []
+    falling = []
+    for index in range(len(values) - 1):
+        low, high = values[index], values[index + 1]
+        if (low - level) * (high - level) < 0 or (low == level and high != level):
+            time = (index + (level - low) / (high - low)) * spacing
+            (rising if high > low else falling).append(time)
+    return rising, falling
+
+
+def pulse_width_ps(values, spacing=GRID_PS):
+    """Width at half height of one positive pulse in equally spaced samples."""
+    base = min(values)
+    top = max(values)
+    if top - base <= 0:
+        raise MeasureError("the record holds no pulse")
+    rising, falling = crossing_times(values, (base + top) / 2, spacing)
+    if len(rising) != 1 or len(falling) != 1:
+        raise MeasureError(f"expected one rising and one falling edge, got {len(rising)} and {len(falling)}")
+    if falling[0] <= rising[0]:
+        raise MeasureError("the pulse falls before it rises")
+    return falling[0] - rising[0]
+
+
+def pwl_width_ps(rise_ps, top_ps, fall_ps):
+    """Width at half height of a trapezoid whose edges are given 10 to 90 %."""
+    return top_ps + (rise_ps + fall_ps) / 2 / 0.8

@@ -1,0 +1,156 @@
+"""Tests of the record measurements."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.2
+
+
+def readout_figures(codes, trigger_cell, valid=1, done=1):
+    figures = {}
+    for cell, code in enumerate(codes):
+        for bit in range(measure.CODE_BITS):
+            figures[f"rec_c{cell}_b{bit}"] = VDD if (code >> bit) & 1 else 0.0
+    for bit in range(4):
+        figures[f"rec_trig_b{bit}"] = VDD if (trigger_cell >> bit) & 1 else 0.0
+    figures["rec_valid"] = VDD * valid
+    figures["rec_done"] = VDD * done
+    return figures
+
+
+def test_reads_ngspice_log():
+    text = (CASES / "record_log.txt").read_text()
+    figures = measure.read_figures(text)
+    assert figures["rec_c3_b0"] == pytest.approx(1.2)
+    assert figures["avg_supply_a"] == pytest.approx(-2.5e-3)
+    assert "note" not in figures
+
+
+def test_readout_round_trip():
+    codes = [100 + 37 * cell for cell in range(16)]
+    figures = readout_figures(codes, trigger_cell=5, valid=1, done=1)
+    assert measure.read_record(figures, "rec", VDD) == (codes, 5, 1, 1)
+
+
+def test_readout_missing_bit_fails():
+    figures = readout_figures([1] * 16, 0)
+    del figures["rec_c7_b11"]
+    with pytest.raises(measure.MeasureError):
+        measure.read_record(figures, "rec", VDD)
+
+
+def test_readout_midrail_fails():
+    figures = readout_figures([1] * 16, 0)
+    figures["rec_c2_b3"] = 0.6
+    with pytest.raises(measure.MeasureError):
+        measure.read_record(figures, "rec", VDD)
+
+
+def test_garbled_log_value_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures("rec_c0_b0 = 1.2.3\nrec_c0_b1 =  0.0\n")
+
+
+def test_unroll_starts_after_trigger_cell():
+    values = list(range(16))
+    assert measure.unroll(values, 5)[:3] == [6, 7, 8]
+    assert measure.unroll(values, 5)[-1] == 5
+    assert measure.unroll(values, 15)[0] == 0
+
+
+def test_unroll_refuses_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.unroll(list(range(15)), 0)
+    with pytest.raises(measure.MeasureError):
+        measure.unroll(list(range(16)), 16)
+
+
+def test_converted_cells_counts_latched_codes():
+    assert measure.converted_cells([0] + [120] * 15) == 15
+    assert measure.converted_cells([120] * 16) == 16
+
+
+def test_pedestal_correction_removes_fixed_pattern():
+    flat = [200 + (3 if cell % 2 else -3) for cell in range(16)]
+    ramp = [150 + 20 * cell + flat[cell] - 200 for cell in range(16)]
+    corrected = measure.corrected(ramp, flat)
+    assert corrected == [150 + 20 * cell for cell in range(16)]
+
+
+def test_rms_spread_known_value():
+    assert measure.rms_spread([1, -1, 1, -1]) == pytest.approx(1.0)
+    assert measure.rms_spread([10, 14]) == pytest.approx(2.0)
+
+
+def test_inl_of_straight_line_is_zero_and_bow_is_found():
+    flat = [300] * 16
+    straight = [100 + 20 * index for index in range(16)]
+    assert measure.inl_lsb(straight, flat, 15) == pytest.approx(0.0, abs=1e-9)
+    bowed = list(straight)
+    bowed[8] += 6
+    error = measure.inl_lsb(bowed, flat, 15)
+    assert 5.0 < error < 6.0
+
+
+def test_inl_uses_record_order_from_trigger_cell():
+    flat = [300] * 16
+    ordered = [100 + 20 * index for index in range(16)]
+    trigger = 9
+    by_cell = [0] * 16
+    for index, value in enumerate(ordered):
+        by_cell[(trigger + 1 + index) % 16] = value
+    assert measure.inl_lsb(by_cell, flat, trigger) == pytest.approx(0.0, abs=1e-9)
+    assert measure.inl_lsb(by_cell, flat, (trigger + 4) % 16) > 50
+
+
+def test_flat_record_gives_no_linearity_figure():
+    flat = [300 + (cell % 3) for cell in range(16)]
+    with pytest.raises(measure.MeasureError):
+        measure.inl_lsb(flat, flat, 0)
+
+
+def test_pulse_width_of_sampled_trapezoid():
+    # 300 ps (10 to 90 %) edges, 1.2 ns top, sampled every 250 ps
+    # Samples fall 100 ps into each edge, so both neighbours of each half-height point lie on an edge.
+    rise = 300 / 0.8
+    samples = []
+    for index in range(16):
+        t = index * 250.0 - 400.0
+        if t < 0:
+            level = 0.0
+        elif t < rise:
+            level = t / rise
+        elif t < rise + 1200:
+            level = 1.0
+        elif t < 2 * rise + 1200:
+            level = 1.0 - (t - rise - 1200) / rise
+        else:
+            level = 0.0
+        samples.append(100 + 250 * level)
+    width = measure.pulse_width_ps(samples)
+    assert width == pytest.approx(measure.pwl_width_ps(300, 1200, 300), abs=1.0)
+    assert measure.pwl_width_ps(300, 1200, 300) == pytest.approx(1575.0)
+
+
+def test_pulse_width_refuses_two_pulses_and_flat():
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_width_ps([0, 10, 0, 10, 0] + [0] * 11)
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_width_ps([5] * 16)
+
+
+def test_pulse_width_scales_with_spacing():
+    samples = [0, 0, 10, 10, 10, 0, 0] + [0] * 9
+    assert measure.pulse_width_ps(samples, spacing=250.0) == pytest.approx(750.0)
+    assert measure.pulse_width_ps(samples, spacing=500.0) == pytest.approx(1500.0)
+
+
+def test_negative_pulse_is_refused():
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_width_ps([10, 10, 0, 0, 0, 10, 10] + [10] * 9)
