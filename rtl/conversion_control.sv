@@ -3,7 +3,7 @@
 
 module conversion_control #(
     parameter int STOP_CYCLES = 8,
-    parameter int SETTLE_CYCLES = 32
+    parameter int SETTLE_CYCLES = 112
 ) (
     input  logic        clk_cnt,
     input  logic        rst_n,
@@ -28,7 +28,7 @@ module conversion_control #(
     logic [1:0]  run_sync;
     logic [11:0] count;
     logic [11:0] gray;
-    logic [5:0]  wait_count;
+    logic [7:0]  wait_count;
     logic        clear;
     logic [11:0] code [16];
     logic [15:0] latched;

@@ -17,7 +17,7 @@ def read_figures(text):
     """Return the 'name = value' lines of an ngspice log as a dict of floats."""
     figures = {}
     for line in text.splitlines():
-        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s+at\s*=\s*[-+0-9.eE]+)?\s*$", line)
         if match:
             try:
                 figures[match.group(1).lower()] = float(match.group(2))
@@ -141,3 +141,74 @@ def pulse_width_ps(values, spacing=GRID_PS):
 def pwl_width_ps(rise_ps, top_ps, fall_ps):
     """Width at half height of a trapezoid whose edges are given 10 to 90 %."""
     return top_ps + (rise_ps + fall_ps) / 2 / 0.8
+
+
+def read_waves(path):
+    """Read an ngspice wrdata file: a time column before every vector."""
+    path = str(path)
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+    width = len(rows[0])
+    if width < 2 or width % 2:
+        raise MeasureError(f"{path} has {width} columns, not time and value pairs")
+    try:
+        table = [[float(value) for value in row] for row in rows if len(row) == width]
+    except ValueError as error:
+        raise MeasureError(f"{path} holds a value that is not a number") from error
+    if len(table) != len(rows):
+        raise MeasureError(f"{path} has rows of unequal length")
+    time = [row[0] for row in table]
+    columns = [[row[index] for row in table] for index in range(1, width, 2)]
+    return time, columns
+
+
+def window(time, values, start, stop):
+    pairs = [(t, v) for t, v in zip(time, values) if start <= t <= stop]
+    if len(pairs) < 2:
+        raise MeasureError(f"no samples between {start:.3e} and {stop:.3e} s")
+    return [t for t, _ in pairs], [v for _, v in pairs]
+
+
+def first_crossing(time, values, level, rising, after=None):
+    """Time of the first crossing of a level in a waveform, by linear interpolation."""
+    for index in range(len(values) - 1):
+        if after is not None and time[index + 1] <= after:
+            continue
+        low, high = values[index], values[index + 1]
+        crosses = low < level <= high if rising else low > level >= high
+        if crosses:
+            return time[index] + (level - low) * (time[index + 1] - time[index]) / (high - low)
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4f}")
+
+
+def edge_lags_ps(time, source, follower, start, stop):
+    """Delay of the rising and falling half-height points of a pulse from source to follower."""
+    lags = []
+    for signal in (source, follower):
+        times, values = window(time, signal, start, stop)
+        half = (min(values) + max(values)) / 2
+        rise = first_crossing(times, values, half, rising=True)
+        fall = first_crossing(times, values, half, rising=False, after=rise)
+        lags.append((rise, fall))
+    (source_rise, source_fall), (follower_rise, follower_fall) = lags
+    return (follower_rise - source_rise) * 1e12, (follower_fall - source_fall) * 1e12
+
+
+def average_power_mw(time, current, vdd, start, stop):
+    """Average power drawn from a supply over a window; ngspice gives a source's current negative when it delivers."""
+    times, values = window(time, current, start, stop)
+    energy = sum((times[k + 1] - times[k]) * (values[k] + values[k + 1]) / 2 for k in range(len(times) - 1))
+    return -energy * vdd / (times[-1] - times[0]) * 1e3
+
+
+def grid_error_ps(instants_ns, spacing_ps=GRID_PS):
+    """Rms distance of instants, in record order, from the best-fit grid of the given spacing plus one offset."""
+    if len(instants_ns) < 2:
+        raise MeasureError("a grid needs at least two instants")
+    residuals = [instant * 1e3 - index * spacing_ps for index, instant in enumerate(instants_ns)]
+    return rms_spread(residuals)

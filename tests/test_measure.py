@@ -30,6 +30,7 @@ def test_reads_ngspice_log():
     assert figures["rec_c3_b0"] == pytest.approx(1.2)
     assert figures["avg_supply_a"] == pytest.approx(-2.5e-3)
     assert "note" not in figures
+    assert figures["boost_max"] == pytest.approx(1.44)
 
 
 def test_readout_round_trip():
@@ -154,3 +155,64 @@ def test_pulse_width_scales_with_spacing():
 def test_negative_pulse_is_refused():
     with pytest.raises(measure.MeasureError):
         measure.pulse_width_ps([10, 10, 0, 0, 0, 10, 10] + [10] * 9)
+
+
+def test_read_waves_pairs_columns(tmp_path):
+    path = tmp_path / "waves"
+    path.write_text(" 0 1.0 0 2.0\n 1e-9 1.5 1e-9 2.5\n")
+    time, columns = measure.read_waves(path)
+    assert time == [0.0, 1e-9]
+    assert columns == [[1.0, 1.5], [2.0, 2.5]]
+
+
+def test_read_waves_refuses_garbled_and_missing(tmp_path):
+    path = tmp_path / "waves"
+    path.write_text(" 0 1.0 0 2.0\n 1e-9 1.5 1e-9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(path)
+    path.write_text(" 0 1.0 0 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(path)
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(tmp_path / "absent")
+
+
+def trapezoid(t, start, rise, top, fall, low=0.75, high=1.05):
+    if t < start:
+        return low
+    if t < start + rise:
+        return low + (high - low) * (t - start) / rise
+    if t < start + rise + top:
+        return high
+    if t < start + rise + top + fall:
+        return high - (high - low) * (t - start - rise - top) / fall
+    return low
+
+
+def test_edge_lags_find_unequal_rise_and_fall():
+    time = [k * 1e-12 for k in range(4000)]
+    source = [trapezoid(t, 500e-12, 375e-12, 1200e-12, 375e-12) for t in time]
+    follower = [trapezoid(t - 60e-12, 500e-12, 375e-12, 1200e-12, 375e-12 + 80e-12, 0.2, 0.45) for t in time]
+    rise, fall = measure.edge_lags_ps(time, source, follower, 0, 4e-9)
+    assert rise == pytest.approx(60, abs=1.5)
+    assert fall == pytest.approx(100, abs=1.5)
+    rise, fall = measure.edge_lags_ps(time, follower, source, 0, 4e-9)
+    assert rise == pytest.approx(-60, abs=1.5)
+    assert fall == pytest.approx(-100, abs=1.5)
+
+
+def test_average_power_sign_and_value():
+    time = [0.0, 1e-9, 2e-9, 3e-9]
+    current = [-1e-3, -1e-3, -3e-3, -3e-3]
+    assert measure.average_power_mw(time, current, 1.2, 0, 1e-9) == pytest.approx(1.2)
+    assert measure.average_power_mw(time, current, 1.2, 0, 3e-9) == pytest.approx(2.4)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power_mw(time, current, 1.2, 5e-9, 6e-9)
+
+
+def test_grid_error_of_perfect_and_shifted_grid():
+    grid = [3.0 + 0.25 * k for k in range(16)]
+    assert measure.grid_error_ps(grid) == pytest.approx(0.0, abs=1e-9)
+    bent = list(grid)
+    bent[5] += 0.016
+    assert measure.grid_error_ps(bent) == pytest.approx(16 * (15 / 16) ** 0.5 / 4, rel=1e-6)

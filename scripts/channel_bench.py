@@ -1,0 +1,455 @@
+"""Whole-channel records from the locked control voltage."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["spice/dll.sp", "spice/strobe.sp", "spice/channel.sp"]
+PERIOD_NS = 4.0
+COUNT_PERIOD_NS = 2.0
+SPAN_BOTTOM = 0.75
+SPAN_TOP = 1.05
+LOCK_CYCLES = 6
+RECORD_TURNS = 6
+POWER_TURNS = 10
+CONVERSION_NS = 1500.0
+ADDRESS_SLOT_NS = 2.0
+RAMP_LOW_V = 0.1
+RAMP_START_V = 0.76
+RAMP_STOP_V = 1.04
+PULSE_EDGE_NS = 0.3
+PULSE_TOP_NS = 1.2
+FOLLOWER_DELAY_NS = 0.07
+RAMP_HIGH_V = 0.3
+EDGE_NS = 0.05
+BENCH_INVERTER = """.subckt bench_inverter a y vdd vss
+XMn y a vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMp y a vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends"""
+# Three strobe_gate inputs and their wire stand in for the strobe on every tap
+TAP_LOAD_FF = 23
+
+
+def progress(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+class Environment:
+    """What signoff hands a command bench."""
+
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+        except KeyError as missing:
+            raise SystemExit(f"channel_bench: {missing} is not set; run it through signoff") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SystemExit(f"channel_bench: {path} is missing")
+
+
+def level_text():
+    """Read the level files, pointing d_cosim at the compiled logic."""
+    vvp = ROOT / "build/rtl/conversion_control.vvp"
+    if not vvp.is_file():
+        raise SystemExit(f"channel_bench: {vvp} is missing; run make rtl")
+    parts = []
+    for name in LEVELS:
+        parts.append((ROOT / name).read_text().replace("$ROOT", str(ROOT)))
+    return "\n".join(parts)
+
+
+def run_ngspice(env, name, deck, measures_may_fail=False):
+    """Run one deck in the bench folder and return its figures and CPU seconds."""
+    deck_path = env.folder / f"{name}.sp"
+    log_path = env.folder / f"{name}.log"
+    deck_path.write_text(deck)
+    started = _child_cpu_seconds()
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=env.folder,
+                                stdout=log, stderr=subprocess.STDOUT, check=False)
+    text = log_path.read_text()
+    cpu = _child_cpu_seconds() - started
+    interrupted = "simulation interrupted" in text.lower() and "condition met: stop" not in text
+    if result.returncode != 0 or interrupted or _error_lines(text, measures_may_fail):
+        raise SystemExit(f"channel_bench: ngspice failed on {deck_path}; see {log_path}")
+    return measure.read_figures(text), cpu
+
+
+def _child_cpu_seconds():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def _error_lines(text, measures_may_fail):
+    """Error lines of an ngspice log; a search may expect its measures to fail."""
+    errors = []
+    for line in text.lower().splitlines():
+        if not (line.startswith("error") or "fatal" in line):
+            continue
+        if measures_may_fail and (line.startswith("error: measure") or line.startswith("error: rhs")):
+            continue
+        errors.append(line)
+    return errors
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.4f}n {v:.5g}" for t, v in points) + ")"
+
+
+def clock_points(vdd, start_ns, stop_ns, period_ns):
+    """Edges of a square clock from start to stop, then low."""
+    points = [(0.0, 0.0)]
+    time_ns = start_ns
+    while time_ns + period_ns <= stop_ns:
+        half = period_ns / 2
+        points += [(time_ns, 0.0), (time_ns + EDGE_NS, vdd),
+                   (time_ns + half, vdd), (time_ns + half + EDGE_NS, 0.0)]
+        time_ns += period_ns
+    return points
+
+
+def pulse_points(vdd, at_ns, width_ns=2.0):
+    return [(0.0, 0.0), (at_ns, 0.0), (at_ns + EDGE_NS, vdd),
+            (at_ns + width_ns, vdd), (at_ns + width_ns + EDGE_NS, 0.0)]
+
+
+def line_deck(env, levels, vctl):
+    """The line alone, held open, with the control voltage forced."""
+    tap_loads = "\n".join(f"XCtap{k} tap{k} 0 cparasitic c={TAP_LOAD_FF}f" for k in range(17))
+    return f"""* line delay at a forced control voltage
+.include {env.header}
+.include {env.netlist}
+{levels}
+.option method=gear reltol=1e-4 rshunt=1e12
+Vdd vdd 0 {env.vdd}
+Vclock clock_source 0 {pwl([(0.0, 0.0), (1.0, 0.0), (1.0 + EDGE_NS, env.vdd)])}
+Rclock clock_source clock 50
+Xdriver1 clock clock_b vdd 0 bench_inverter
+Xdriver2 clock_b clk_line vdd 0 bench_inverter
+Vhold hold 0 {env.vdd}
+Vreset dll_rst 0 0
+Vcontrol vctl 0 {vctl:.5f}
+Xline clk_line dll_rst hold {" ".join(f"tap{k}" for k in range(17))} vctl vdd 0 dll
+{tap_loads}
+{BENCH_INVERTER}
+.save v(tap0) v(tap16)
+.tran 5p 14n
+.control
+stop when v(tap16) > {0.8 * env.vdd}
+run
+meas tran start when v(tap0)={env.vdd / 2} rise=1
+meas tran finish when v(tap16)={env.vdd / 2} rise=1
+let line_delay_ns = (finish - start) * 1e9
+print line_delay_ns
+.endc
+.end
+"""
+
+
+def line_delay_ns(env, levels, vctl):
+    """Delay of the first edge through the line, or None when it takes longer than the run."""
+    figures, cpu = run_ngspice(env, "line", line_deck(env, levels, vctl), measures_may_fail=True)
+    return figures.get("line_delay_ns"), cpu
+
+
+def find_lock_voltage(env, levels, low=0.45, high=None, steps=10, tolerance_ns=0.002):
+    """Find the control voltage for one period of line delay.
+
+    Regula falsi (Illinois) runs on the line's rate, the inverse of its delay, which is nearly
+    linear in the control voltage; an edge that does not arrive within the run counts as rate zero."""
+    high = env.vdd if high is None else high
+
+    def rate_error(delay):
+        return (0.0 if delay is None else 1.0 / delay) - 1.0 / PERIOD_NS
+
+    cpu_total = 0.0
+    delay_high, cpu = line_delay_ns(env, levels, high)
+    cpu_total += cpu
+    delay_low, cpu = line_delay_ns(env, levels, low)
+    cpu_total += cpu
+    error_high, error_low = rate_error(delay_high), rate_error(delay_low)
+    progress(f"line delay at {high:.3f} V: {delay_high} ns; at {low:.3f} V: {delay_low} ns")
+    if error_high <= 0 or error_low >= 0:
+        raise SystemExit("channel_bench: one period lies outside the line's delay range")
+    vctl = high
+    side = 0
+    for step in range(steps):
+        vctl = low - error_low * (high - low) / (error_high - error_low)
+        delay, cpu = line_delay_ns(env, levels, vctl)
+        cpu_total += cpu
+        error = rate_error(delay)
+        progress(f"search step {step + 1}: {vctl:.4f} V gives {delay} ns")
+        if delay is not None and abs(delay - PERIOD_NS) < tolerance_ns:
+            break
+        if error < 0:
+            low, error_low = vctl, error
+            if side == -1:
+                error_high /= 2
+            side = -1
+        else:
+            high, error_high = vctl, error
+            if side == 1:
+                error_low /= 2
+            side = 1
+    return vctl, cpu_total
+
+
+def address_points(vdd, bit, start_ns):
+    """rd_addr bit waveform stepping through the 16 cells from start."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for cell in range(measure.CELLS):
+        want = vdd if (cell >> bit) & 1 else 0.0
+        at = start_ns + cell * ADDRESS_SLOT_NS
+        if want != level:
+            points += [(at, level), (at + EDGE_NS, want)]
+            level = want
+    return points
+
+
+def readout_measures(prefix, start_ns):
+    lines = []
+    for cell in range(measure.CELLS):
+        at = start_ns + cell * ADDRESS_SLOT_NS + ADDRESS_SLOT_NS / 2
+        for bit in range(measure.CODE_BITS):
+            lines.append(f"meas tran {prefix}_c{cell}_b{bit} find v(rd_code{bit}) at={at:.3f}n")
+    at = start_ns
+    for bit in range(4):
+        lines.append(f"meas tran {prefix}_trig_b{bit} find v(trig_cell{bit}) at={at:.3f}n")
+    lines.append(f"meas tran {prefix}_valid find v(valid) at={at:.3f}n")
+    lines.append(f"meas tran {prefix}_done find v(done) at={at:.3f}n")
+    return lines
+
+
+def count_clock_file(folder, stop_ns):
+    """Counter clock as events for the logic: 500 MHz from 0.5 ns."""
+    lines = ["0 0s"]
+    time_ns = 0.5
+    while time_ns < stop_ns:
+        lines.append(f"{time_ns * 1e-9:.12e} 1s")
+        lines.append(f"{(time_ns + COUNT_PERIOD_NS / 2) * 1e-9:.12e} 0s")
+        time_ns += COUNT_PERIOD_NS
+    path = folder / "count_clock.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path.name
+
+
+class Timing:
+    """Instants of one record, in ns."""
+
+    def __init__(self, turns):
+        self.arm = 2.0 + LOCK_CYCLES * PERIOD_NS
+        self.trigger = self.arm + turns * PERIOD_NS
+        self.clock_stop = self.trigger + 6 * PERIOD_NS
+        self.read = self.trigger + CONVERSION_NS
+        self.stop = self.read + measure.CELLS * ADDRESS_SLOT_NS + 2.0
+
+
+def record_deck(env, levels, vctl, vin_points, timing, range10=0):
+    """One locked record, its conversion and its readout."""
+    vdd = env.vdd
+    outputs = " ".join(f"rd_code{k}" for k in range(11, -1, -1)) + " " + " ".join(f"trig_cell{k}" for k in range(3, -1, -1))
+    addresses = "\n".join(f"Vaddress{bit} rd_addr{bit} 0 {pwl(address_points(vdd, bit, timing.read))}" for bit in range(4))
+    loads = "\n".join(f"XCload_{name} {name} 0 cparasitic c=10f" for name in outputs.split() + ["valid", "done"])
+    measures = readout_measures("rec", timing.read)
+    measures += [f"meas tran s{k} when v(xchannel.ng{k})={vdd / 2} fall=last" for k in range(measure.CELLS)]
+    measures += [f"meas tran ramp_low when v(xchannel.ramp)={RAMP_LOW_V} rise=1",
+                 f"meas tran ramp_high when v(xchannel.ramp)={RAMP_HIGH_V} rise=1",
+                 f"meas tran t_done when v(done)={vdd / 2} rise=1"]
+    saves = " ".join(f"v({name})" for name in outputs.split() + ["valid", "done", "vin", "xchannel.bus", "xchannel.ramp"])
+    saves += " " + " ".join(f"v(xchannel.ng{k})" for k in range(measure.CELLS)) + " i(vdd)"
+    clock_file = count_clock_file(env.folder, timing.stop)
+    return f"""* channel record
+.include {env.header}
+.include {env.netlist}
+{levels}
+.option method=gear reltol=1e-4 rshunt=1e12
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+
+* sources through 50 ohm
+Vvin vin_source 0 {pwl(vin_points)}
+Rvin vin_source vin 50
+Vclock clock_source 0 {pwl(clock_points(vdd, 1.0, timing.clock_stop, PERIOD_NS))}
+Rclock clock_source clk_ref 50
+Vreset reset_source 0 {pwl([(0, 0), (3.0, 0), (3.0 + EDGE_NS, vdd)])}
+Rreset reset_source rst_n 50
+Vdll_reset dll_rst 0 0
+Varm arm_source 0 {pwl(pulse_points(vdd, timing.arm))}
+Rarm arm_source arm 50
+Vtrigger trigger_source 0 {pwl(pulse_points(vdd, timing.trigger))}
+Rtrigger trigger_source trigger 50
+Vrange range10 0 {vdd if range10 else 0}
+{addresses}
+{loads}
+
+* counter clock, an event source because it reaches only the logic
+Acount [clk_cnt] count_clock
+.model count_clock d_source(input_file="{clock_file}")
+
+Xchannel vin iref clk_ref clk_cnt dll_rst rst_n trigger arm range10 rd_addr3 rd_addr2 rd_addr1 rd_addr0 {outputs} valid done vdd 0 channel
+
+* start locked with every latch defined
+.ic v(xchannel.vctl)={vctl:.5f} v(xchannel.xcontrol.runq)=0 v(xchannel.xcontrol.runqb)={vdd}
+.save {saves}
+.tran 1n {timing.stop:.1f}n
+.control
+run
+rusage time
+{chr(10).join(measures)}
+wrdata waves v(vin) v(xchannel.bus) i(vdd)
+.endc
+.end
+"""
+
+
+class Record:
+    """Readout and waveforms of one record."""
+
+    def __init__(self, env, figures, timing):
+        self.timing = timing
+        self.codes, self.trigger_cell, self.valid, self.done = measure.read_record(figures, "rec", env.vdd)
+        missing = [name for name in [f"s{k}" for k in range(measure.CELLS)] + ["ramp_low", "ramp_high", "t_done"]
+                   if name not in figures]
+        if missing:
+            raise SystemExit(f"channel_bench: measures missing: {', '.join(missing)}")
+        self.instants_ns = [figures[f"s{k}"] * 1e9 for k in range(measure.CELLS)]
+        self.done_ns = figures["t_done"] * 1e9
+        self.ramp_v_per_us = (RAMP_HIGH_V - RAMP_LOW_V) / ((figures["ramp_high"] - figures["ramp_low"]) * 1e6)
+        self.time, (self.vin, self.bus, self.supply) = measure.read_waves(env.folder / "waves")
+        if not self.done:
+            raise SystemExit("channel_bench: the conversion had not ended at readout")
+
+    def ordered_instants(self):
+        return measure.unroll(self.instants_ns, self.trigger_cell)
+
+    def mv_per_code(self):
+        return self.ramp_v_per_us * COUNT_PERIOD_NS
+
+
+def run_record(env, levels, vctl, name, vin_points, turns=RECORD_TURNS, range10=0):
+    timing = Timing(turns)
+    figures, cpu = run_ngspice(env, name, record_deck(env, levels, vctl, vin_points, timing, range10))
+    record = Record(env, figures, timing)
+    progress(f"{name} record: trigger cell {record.trigger_cell}, valid {record.valid}, "
+             f"codes {min(record.codes)} to {max(record.codes)}, {cpu:.0f} s of CPU")
+    return record, cpu
+
+
+def report(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def vin_flat(level):
+    return [(0.0, level)]
+
+
+def vin_pulse(rise_50_ns, base=SPAN_BOTTOM, top=SPAN_TOP):
+    """300 ps (10 to 90 %) edges and a 1.2 ns top, rising through half height at the given time."""
+    edge = PULSE_EDGE_NS / 0.8
+    start = rise_50_ns - edge / 2
+    return [(0.0, base), (start, base), (start + edge, top),
+            (start + edge + PULSE_TOP_NS, top), (start + 2 * edge + PULSE_TOP_NS, base)]
+
+
+def vin_ramp(start_ns, stop_ns, low=RAMP_START_V, high=RAMP_STOP_V):
+    return [(0.0, low), (start_ns, low), (stop_ns, high)]
+
+
+def bench_pulse(env, levels, vctl):
+    flat, cpu_flat = run_record(env, levels, vctl, "flat", vin_flat(SPAN_BOTTOM))
+    # Put each half-height point 90 ps after a sample, so both neighbours lie on the edge
+    ordered = flat.ordered_instants()
+    rise_50 = ordered[4] + 0.09 - FOLLOWER_DELAY_NS
+    pulse, cpu_pulse = run_record(env, levels, vctl, "pulse", vin_pulse(rise_50))
+    if pulse.trigger_cell != flat.trigger_cell:
+        raise SystemExit("channel_bench: the two records stopped on different cells")
+    corrected = measure.unroll(measure.corrected(pulse.codes, flat.codes), pulse.trigger_cell)
+    width = measure.pulse_width_ps(corrected)
+    rise_lag, fall_lag = measure.edge_lags_ps(pulse.time, pulse.vin, pulse.bus,
+                                              (rise_50 - 1.0) * 1e-9, (rise_50 + 3.0) * 1e-9)
+    report("width_ps", width)
+    report("width_error_ps", abs(width - measure.pwl_width_ps(PULSE_EDGE_NS * 1e3, PULSE_TOP_NS * 1e3, PULSE_EDGE_NS * 1e3)))
+    report("rise_lag_ps", rise_lag)
+    report("fall_lag_ps", fall_lag)
+    report("pulse_height_codes", max(corrected) - min(corrected))
+    report("valid", pulse.valid)
+    report("trigger_cell", pulse.trigger_cell)
+    report("channel_strobe_rms_ps", measure.grid_error_ps(ordered))
+    (env.folder / "pulse_codes.txt").write_text(
+        "# oldest to newest: sample time (ns), flat code, pulse code, corrected\n" + "".join(
+            f"{t:.4f} {f} {p} {c:.2f}\n" for t, f, p, c in zip(
+                ordered, measure.unroll(flat.codes, flat.trigger_cell),
+                measure.unroll(pulse.codes, pulse.trigger_cell), corrected)))
+    return cpu_flat + cpu_pulse
+
+
+def bench_linearity(env, levels, vctl):
+    flat, cpu_flat = run_record(env, levels, vctl, "flat", vin_flat((SPAN_BOTTOM + SPAN_TOP) / 2))
+    ordered = flat.ordered_instants()
+    # Cross the span over the 16 instants as seen at the cells
+    start = ordered[0] - FOLLOWER_DELAY_NS
+    stop = ordered[-1] - FOLLOWER_DELAY_NS
+    ramp, cpu_ramp = run_record(env, levels, vctl, "ramp", vin_ramp(start, stop))
+    report("converted_cells", measure.converted_cells(ramp.codes))
+    report("inl_lsb", measure.inl_lsb(ramp.codes, flat.codes, ramp.trigger_cell))
+    ordered_codes = measure.unroll(measure.corrected(ramp.codes, flat.codes), ramp.trigger_cell)
+    report("span_codes", max(ordered_codes) - min(ordered_codes))
+    report("valid", ramp.valid)
+    return cpu_flat + cpu_ramp
+
+
+def bench_pedestal(env, levels, vctl):
+    flat, cpu = run_record(env, levels, vctl, "flat", vin_flat((SPAN_BOTTOM + SPAN_TOP) / 2))
+    report("spread_mv", measure.rms_spread(flat.codes) * flat.mv_per_code())
+    report("spread_codes", measure.rms_spread(flat.codes))
+    report("mean_code", sum(flat.codes) / len(flat.codes))
+    report("mv_per_code", flat.mv_per_code())
+    report("valid", flat.valid)
+    return cpu
+
+
+def bench_power(env, levels, vctl):
+    record, cpu = run_record(env, levels, vctl, "record", vin_flat((SPAN_BOTTOM + SPAN_TOP) / 2), turns=POWER_TURNS)
+    timing = record.timing
+    report("avg_mw", measure.average_power_mw(record.time, record.supply, env.vdd, timing.arm * 1e-9, record.done_ns * 1e-9))
+    report("recording_mw", measure.average_power_mw(record.time, record.supply, env.vdd, timing.arm * 1e-9, timing.trigger * 1e-9))
+    report("converting_mw", measure.average_power_mw(record.time, record.supply, env.vdd,
+                                                     (timing.trigger + 100) * 1e-9, record.done_ns * 1e-9))
+    report("conversion_ns", record.done_ns - timing.trigger)
+    return cpu
+
+
+BENCHES = {"pulse": bench_pulse, "linearity": bench_linearity, "pedestal": bench_pedestal, "power": bench_power}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in list(BENCHES) + ["lock"]:
+        raise SystemExit("usage: channel_bench.py " + "|".join(list(BENCHES) + ["lock"]))
+    bench = argv[1]
+    env = Environment()
+    levels = level_text()
+    progress(f"{bench} at {env.corner}: finding the locked control voltage")
+    vctl, cpu = find_lock_voltage(env, levels)
+    progress(f"locked control voltage {vctl:.4f} V after {cpu:.0f} s of CPU")
+    report("vctl_lock_v", vctl)
+    if bench != "lock":
+        try:
+            cpu += BENCHES[bench](env, levels, vctl)
+        except measure.MeasureError as error:
+            raise SystemExit(f"channel_bench: {error}") from None
+    report("cpu_s", cpu, 3)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,190 @@
+"""Delay-locked line from reset, its strobe instants, and a gated hold."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import channel_bench as bench  # noqa: E402
+import dll_measure  # noqa: E402
+import measure  # noqa: E402
+
+RESET_NS = 10.0
+LOCK_RUN_CYCLES = 60
+STROBE_CYCLES = 7
+HOLD_NS = 8200.0
+RESTART_CYCLES = 10
+TAPS = " ".join(f"tap{k}" for k in range(17))
+
+
+def header(env, levels):
+    return f""".include {env.header}
+.include {env.netlist}
+{levels}
+.option method=gear reltol=1e-4 rshunt=1e12
+Vdd vdd 0 {env.vdd}
+"""
+
+
+def clock_driver(env, stop_ns, start_ns=1.0, points=None):
+    points = points if points is not None else bench.clock_points(env.vdd, start_ns, stop_ns, bench.PERIOD_NS)
+    return f"""Vclock clock_source 0 {bench.pwl(points)}
+Rclock clock_source clk_ref 50
+"""
+
+
+def tap_loads():
+    return "\n".join(f"XCtap{k} tap{k} 0 cparasitic c={bench.TAP_LOAD_FF}f" for k in range(17))
+
+
+def lock_deck(env, levels):
+    """The line, detector and pump from reset, with the strobe inputs as tap loads."""
+    stop = RESET_NS + LOCK_RUN_CYCLES * bench.PERIOD_NS
+    return f"""* line lock from reset
+{header(env, levels)}
+{clock_driver(env, stop)}
+Xdriver1 clk_ref clock_b vdd 0 bench_inverter
+Xdriver2 clock_b clk_line vdd 0 bench_inverter
+Vhold hold 0 0
+Vreset dll_rst 0 {bench.pwl([(0, env.vdd), (RESET_NS, env.vdd), (RESET_NS + bench.EDGE_NS, 0)])}
+Xline clk_line dll_rst hold {TAPS} vctl vdd 0 dll
+{tap_loads()}
+{bench.BENCH_INVERTER}
+.ic v(vctl)={env.vdd}
+.save {" ".join(f"v(tap{k})" for k in range(17))} v(vctl)
+.tran 20p {stop:.1f}n
+.control
+run
+rusage time
+meas tran vctl_end find v(vctl) at={stop - 1:.1f}n
+wrdata lock_taps {" ".join(f"v(tap{k})" for k in range(17))}
+.endc
+.end
+"""
+
+
+def strobe_deck(env, levels, vctl):
+    """The locked line driving the strobe gates and switches, run high."""
+    stop = 2.0 + STROBE_CYCLES * bench.PERIOD_NS
+    ng = " ".join(f"ng{k}" for k in range(16))
+    pg = " ".join(f"pg{k}" for k in range(16))
+    en = " ".join(f"en{k}" for k in range(16))
+    captured = " ".join(f"captured{k}" for k in range(16))
+    cells = " ".join(f"cell{k}" for k in range(16))
+    # Every cell closes exactly once in any one period of the locked line
+    window = f"from={stop - 5.5:.1f}n to={stop - 1.5:.1f}n"
+    measures = "\n".join(f"meas tran s{k} when v(ng{k})={env.vdd / 2} fall=1 {window}" for k in range(16))
+    return f"""* strobe instants at lock
+{header(env, levels)}
+{clock_driver(env, stop)}
+Varm arm_source 0 {bench.pwl(bench.pulse_points(env.vdd, 1.5, 1.0))}
+Rarm arm_source arm 50
+Vtrigger trigger 0 0
+Vreset rst_n 0 {env.vdd}
+Vline_en line_en 0 {env.vdd}
+Vdll_reset dll_rst 0 0
+Vbus bus_source 0 0.35
+Rbus bus_source bus 50
+Xcontrol arm trigger rst_n clk_ref line_en {en} run clk_line hold {captured} vdd 0 strobe_control
+Xline clk_line dll_rst hold {TAPS} vctl vdd 0 dll
+Xstrobe {TAPS} run {en} {ng} {pg} vdd 0 strobe
+Xcells bus {ng} {pg} {cells} vdd 0 sca_array
+.ic v(vctl)={vctl:.5f} v(xcontrol.runq)=0 v(xcontrol.runqb)={env.vdd}
+.save {" ".join(f"v(ng{k})" for k in range(16))} v(tap0) v(tap16) v(vctl)
+.tran 5p {stop:.1f}n
+.control
+run
+rusage time
+{measures}
+meas tran vctl_end find v(vctl) at={stop - 0.5:.1f}n
+meas tran boost_max max v(ng5) from={stop - 4.5:.1f}n to={stop - 0.5:.1f}n
+.endc
+.end
+"""
+
+
+def hold_deck(env, levels, vctl):
+    """Lock, hold the clock off for one long conversion, then restart."""
+    lock_ns = 8 * bench.PERIOD_NS
+    restart = lock_ns + HOLD_NS
+    stop = restart + RESTART_CYCLES * bench.PERIOD_NS
+    points = bench.clock_points(env.vdd, 1.0, lock_ns, bench.PERIOD_NS)
+    points += bench.clock_points(env.vdd, restart, stop, bench.PERIOD_NS)[1:]
+    hold = bench.pwl([(0, 0), (lock_ns, 0), (lock_ns + bench.EDGE_NS, env.vdd),
+                      (restart - 1.0, env.vdd), (restart - 1.0 + bench.EDGE_NS, 0)])
+    return f"""* gated hold and restart
+{header(env, levels)}
+{clock_driver(env, stop, points=points)}
+Xdriver1 clk_ref clock_b vdd 0 bench_inverter
+Xdriver2 clock_b clk_line vdd 0 bench_inverter
+Vhold hold 0 {hold}
+Vreset dll_rst 0 0
+Xline clk_line dll_rst hold {TAPS} vctl vdd 0 dll
+{tap_loads()}
+{bench.BENCH_INVERTER}
+.ic v(vctl)={vctl:.5f}
+.save v(tap0) v(tap16) v(vctl)
+.tran 1n {stop:.1f}n
+.control
+run
+rusage time
+meas tran vctl_gated find v(vctl) at={lock_ns + 2:.1f}n
+meas tran vctl_restart find v(vctl) at={restart - 1.5:.1f}n
+meas tran restart_start when v(tap0)={env.vdd / 2} rise={RESTART_CYCLES - 2} td={restart - 0.5:.1f}n
+meas tran restart_finish when v(tap16)={env.vdd / 2} rise={RESTART_CYCLES - 2} td={restart + 3:.1f}n
+.endc
+.end
+"""
+
+
+def main(argv):
+    env = bench.Environment()
+    levels = bench.level_text()
+    mismatch = bool(os.environ.get("SIGNOFF_SEED"))
+
+    # Lock from reset
+    bench.progress(f"dll at {env.corner}: lock from reset")
+    figures, cpu = bench.run_ngspice(env, "lock", lock_deck(env, levels))
+    try:
+        time, taps = dll_measure.read_waveforms(env.folder / "lock_taps")
+        results = dll_measure.measure(time, taps, RESET_NS * 1e-9)
+    except dll_measure.MeasureError as error:
+        raise SystemExit(f"dll_bench: {error}") from None
+    for name in ("settle_error_ps", "ripple_ps", "overshoot_ps", "correction"):
+        if name in results:
+            bench.report(name, results[name])
+    if results["lock_cycles"] is None:
+        raise SystemExit("dll_bench: the settled delay is not one period, so there is no lock figure")
+    bench.report("lock_cycles", results["lock_cycles"])
+    vctl = figures["vctl_end"]
+    bench.report("vctl_lock_v", vctl)
+
+    # Strobe instants on the switch gates
+    bench.progress(f"strobe instants from {vctl:.4f} V, {cpu:.0f} s of CPU so far")
+    figures, strobe_cpu = bench.run_ngspice(env, "strobe", strobe_deck(env, levels, vctl))
+    cpu += strobe_cpu
+    missing = [f"s{k}" for k in range(16) if f"s{k}" not in figures]
+    if missing:
+        raise SystemExit(f"dll_bench: no closing edge on {', '.join(missing)}")
+    instants = sorted(figures[f"s{k}"] * 1e9 for k in range(16))
+    bench.report("strobe_rms_ps", measure.grid_error_ps(instants))
+    bench.report("boost_max_v", figures["boost_max"])
+    bench.report("strobe_vctl_drift_mv", (figures["vctl_end"] - vctl) * 1e3)
+
+    # Hold for the longest conversion, then restart
+    if not mismatch:
+        bench.progress("gated hold and restart")
+        figures, hold_cpu = bench.run_ngspice(env, "hold", hold_deck(env, levels, vctl))
+        cpu += hold_cpu
+        for name in ("vctl_gated", "vctl_restart", "restart_start", "restart_finish"):
+            if name not in figures:
+                raise SystemExit(f"dll_bench: hold run gave no {name}")
+        bench.report("hold_vctl_change_mv", (figures["vctl_restart"] - figures["vctl_gated"]) * 1e3)
+        bench.report("restart_delay_error_ps",
+                     (figures["restart_finish"] - figures["restart_start"]) * 1e12 - bench.PERIOD_NS * 1e3)
+    bench.report("cpu_s", cpu, 3)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

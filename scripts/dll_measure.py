@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+"""Lock, ripple and tap spacing of the delay-locked line."""
+
+import argparse
+import sys
+
+import numpy as np
+
+TAPS = 17
+LOCK_WINDOW = 2e-12
+SETTLE_LIMIT = 10e-12
+RIPPLE_CYCLES = 20
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waveforms(path):
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                # Skip the one header line that wr_vecnames writes.
+                if number == 1 and not rows:
+                    continue
+                raise MeasureError(f"{path}:{number}: not a number row")
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: too few samples")
+    widths = {len(row) for row in rows}
+    if len(widths) != 1:
+        raise MeasureError(f"{path}: rows of unequal length")
+    data = np.array(rows)
+    columns = data.shape[1]
+
+    # Accept pairs of time and value, or one shared time column.
+    if columns >= 2 * TAPS and columns % 2 == 0:
+        time = data[:, 0]
+        values = data[:, 1::2]
+    elif columns >= TAPS + 1:
+        time = data[:, 0]
+        values = data[:, 1:]
+    else:
+        raise MeasureError(f"{path}: {columns} columns, expected {TAPS} taps")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time is not increasing")
+    return time, values[:, :TAPS]
+
+
+def rising_crossings(time, signal, level):
+    above = signal >= level
+    starts = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - signal[starts]) / (signal[starts + 1] - signal[starts])
+    return time[starts] + fraction * (time[starts + 1] - time[starts])
+
+
+def measure(time, taps, reset_time=0.0):
+    high = np.max(taps[:, 0])
+    low = np.min(taps[:, 0])
+    if high - low < 0.5:
+        raise MeasureError("reference tap does not toggle")
+    level = (high + low) / 2
+
+    # Pair each tap edge with the reference edge that launched it
+    edges = [rising_crossings(time, taps[:, k], level) for k in range(TAPS)]
+    reference = edges[0]
+    feedback = edges[TAPS - 1]
+    if len(reference) < RIPPLE_CYCLES + 3 or len(feedback) < RIPPLE_CYCLES + 2:
+        raise MeasureError("too few clock edges")
+    period = float(np.median(np.diff(reference)))
+    count = len(feedback)
+    delays = feedback - reference[:count]
+    if np.any(delays <= 0):
+        raise MeasureError("feedback edge ahead of its reference edge")
+
+    # Count cycles from the first reference edge after reset
+    after = reference[:count] > reset_time
+    if not np.any(after):
+        raise MeasureError("no reference edge after reset")
+    first = int(np.argmax(after))
+
+    settled = float(np.mean(delays[-RIPPLE_CYCLES:]))
+    ripple = float(np.ptp(delays[-RIPPLE_CYCLES:]))
+    results = {
+        "settle_error_ps": (settled - period) * 1e12,
+        "ripple_ps": ripple * 1e12,
+    }
+
+    # Find lock only on a delay of one period
+    if abs(settled - period) <= SETTLE_LIMIT:
+        outside = np.nonzero(np.abs(delays[first:] - settled) > LOCK_WINDOW)[0]
+        locked = 0 if len(outside) == 0 else int(outside[-1]) + 1
+        if first + locked >= count - RIPPLE_CYCLES:
+            raise MeasureError("line delay still moving in the last cycles")
+        results["lock_cycles"] = locked + 1
+    else:
+        results["lock_cycles"] = None
+
+    # Fit the last complete turn to a grid of period/16
+    instants = []
+    for k in range(1, TAPS):
+        if len(edges[k]) < count:
+            raise MeasureError(f"tap {k} lost an edge")
+        instants.append(edges[k][count - 1])
+    offsets = np.array(instants) - np.arange(1, TAPS) * period / (TAPS - 1)
+    results["tap_rms_ps"] = float(np.sqrt(np.mean((offsets - offsets.mean()) ** 2))) * 1e12
+
+    # Check the approach for overshoot
+    errors = delays[first:] - settled
+    direction = np.sign(errors[0])
+    results["overshoot_ps"] = max(0.0, float(np.max(-direction * errors))) * 1e12
+
+    # Estimate correction per cycle from large errors
+    ratios = [1 - errors[n + 1] / errors[n] for n in range(len(errors) - 1) if abs(errors[n]) > 20e-12 and abs(errors[n + 1]) > 2e-12]
+    if ratios:
+        results["correction"] = float(np.median(ratios))
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("waveforms", help="wrdata file of tap0 to tap16")
+    parser.add_argument("--reset-time", type=float, default=0.0, help="end of reset in seconds")
+    arguments = parser.parse_args(argv)
+    print(f"dll_measure: reading {arguments.waveforms}", file=sys.stderr)
+    try:
+        time, taps = read_waveforms(arguments.waveforms)
+        results = measure(time, taps, arguments.reset_time)
+    except (OSError, MeasureError) as error:
+        print(f"dll_measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        if value is not None:
+            print(f"{name} = {value:.4g}")
+    if results["lock_cycles"] is None:
+        print("dll_measure: settled delay is not one period, no lock figure", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,105 @@
+# Sampling path: input_buffer and sca_array
+
+## Design
+
+The pin vin drives an NMOS source follower (240 um / 0.13 um, 24 fingers) onto the bus. Its sink is a 600 um / 0.5 um NMOS mirrored 200:1 from the 10 uA that bias_gen sources into ibias. The sink gate is filtered by 52 kohm of rppd and 4 pF of cap_cmim, which together with about 3 pF of sink gate put the corner near 0.4 MHz. A 200 um series switch in the sink source cuts the 2 mA while converting, and a matching 1 um switch in the diode leg keeps the mirror ratio. A 12 um holding sink of about 40 uA stays on.
+
+While converting, an rppd divider powered through a PMOS switch sets a small clamp follower gate near 0.75 x vdd, so the bus is held near mid-span even if vin leaves the span. While recording, the divider is unpowered and the clamp gate sits at vss. The conv input passes through one inverter (recording, high while recording) before it touches any analog device.
+
+sca_array holds 16 separate cells. Each is a 7 um / 0.13 um NMOS (two fingers, shared drain on the bus) with a boosted gate, a 1 um / 0.13 um PMOS, and 150 fF of cap_cmim to vss. A dummy cell with its switches held off sits at each end. The bus wire inside the array is loaded with 60 fF of cparasitic.
+
+## Ports
+
+| Cell | Port | Meaning |
+|---|---|---|
+| input_buffer | vin | signal pin, 0.75 to 1.05 V |
+| input_buffer | bus | follower output, to sca_array bus |
+| input_buffer | ibias | 10 uA sourced into the pin by bias_gen, drain and gate of the mirror diode |
+| input_buffer | conv | logic level, high while converting |
+| input_buffer | vdd, vss | supply |
+| sca_array | bus | shared input of the 16 cells |
+| sca_array | ng0 to ng15 | switch NMOS gate of cell k, about 1.2 x vdd tracking, 0 V holding |
+| sca_array | pg0 to pg15 | switch PMOS gate of cell k, 0 V tracking, vdd holding |
+| sca_array | cell0 to cell15 | storage node of cell k, read by its comparator |
+| sca_array | vdd, vss | supply (PMOS n-well and NMOS bulk) |
+
+## Running the benches
+
+Each bench feeds vin from a 50 ohm source, stands in for bias_gen with a PMOS mirror fed by 10 uA, loads every cell with 5 fF of cparasitic for its comparator, and feeds the strobe gates from DC sources through 1 kohm (cells 0 to 3 tracking, the rest holding). You run them from the repository root, for example:
+
+    signoff sim CONFIG bandwidth --corner slow
+
+The bandwidth and noise rows add their own temperatures. The buffer_dc bench runs at the corner temperature.
+
+| Bench | What it prints |
+|---|---|
+| bandwidth | bw_mhz (lowest of bw_bottom_mhz, bw_middle_mhz, bw_top_mhz), gain, bus_cap_ff, cell_cap_ff, overdrive_top_v, ron_top_ohm |
+| noise | noise_mv and the switch, follower, sink and bias contributions, plus what is left over (noise_rest_mv) |
+| buffer_dc | stored bottom and top, gain, follower Vgs and current at both ends, sink Vdsat and margin, recording and converting power, clamp_v |
+
+The bandwidth is the -3 dB point of v(cell1)/v(vin), normalised to its value at 1 MHz. The capacitances come from the imaginary part of the admittance at 100 MHz, taken with a 1 A AC current into the bus or the cell. overdrive_top_v is the boosted gate less the cell voltage less the PSP vth of the cell 1 switch, which includes body effect. noise_mv is ngspice's integrated output noise from 1 kHz to 100 GHz. Note that ngspice 45 reports the integrated noise in V rms, not V squared, so no square root is taken. The groups are root sums of squares of the per-source entries (idid and flicker for MOS, the four thermal and 1/f entries for rppd). The per-device totals that ngspice prints for OSDI devices do not agree with their own parts and are not used.
+
+## Results
+
+Schematic, estimated wire loads. Runs are in build/signoff/ under the folder given.
+
+| Figure | slow -40 C | slow 85 C | tt -40 C | tt 85 C | fast -40 C | fast 85 C | Budget |
+|---|---|---|---|---|---|---|---|
+| bw_mhz | 2180 | 1766 | 2911 | 2426 | 3524 | 2983 | 1100 (limit 800 at slow) |
+| bw_bottom_mhz | 2865 | 2399 | 3180 | 2751 | 3559 | 3115 | |
+| bw_middle_mhz | 2689 | 2207 | 3144 | 2662 | 3598 | 3090 | |
+| bus_cap_ff | 1228 | 1275 | 1154 | 1191 | 1063 | 1101 | 1000 to 1200 |
+| cell_cap_ff | 206 | 202 | 205 | 198 | 197 | 189 | about 200 |
+| overdrive_top_v | 0.316 | 0.291 | 0.452 | 0.424 | 0.593 | 0.564 | at least 0.20 at slow |
+| ron_top_ohm | 247 | 320 | 154 | 200 | 113 | 149 | at most 350 |
+| gain (small signal) | 0.825 | 0.818 | 0.819 | 0.818 | 0.823 | 0.823 | 0.85 to 0.95 |
+
+The slow rows ran in sample_slow_bw, tt in sample_tt and fast in sample_fast.
+
+| Figure at 85 C | slow | tt | fast | Budget |
+|---|---|---|---|---|
+| noise_mv | 0.172 | 0.179 | 0.187 | 0.24 (limit 0.35) |
+| noise_switch_mv | 0.159 | 0.165 | 0.171 | 0.18 |
+| noise_follower_mv | 0.034 | 0.037 | 0.040 | 0.15 with the sink |
+| noise_sink_mv | 0.032 | 0.036 | 0.039 | |
+| noise_bias_mv | 0.037 | 0.038 | 0.038 | 0.05 |
+
+The noise runs are in sample_slow_noise, sample.sim.noise (tt) and sample_fast_noise. The rppd of the filter does make noise in .noise (about 21 uV at the cell).
+
+| Figure | slow | tt | fast | Budget |
+|---|---|---|---|---|
+| bottom_v (pin 0.75 V) | 0.174 | 0.260 | 0.343 | at least 0.12 at slow |
+| top_v (pin 1.05 V) | 0.423 | 0.507 | 0.591 | at most 0.47 at slow |
+| gain (span) | 0.829 | 0.824 | 0.827 | 0.85 to 0.95 |
+| follower_vgs_bottom_v | 0.576 | 0.491 | 0.407 | 0.55 to 0.63 at slow |
+| follower_vgs_top_v | 0.621 | 0.537 | 0.453 | |
+| follower current, bottom to top (mA) | 1.85 to 2.23 | 1.95 to 2.28 | 2.06 to 2.35 | about 2 |
+| sink_vdsat_v | 0.119 | 0.144 | 0.167 | at most 0.10 at slow |
+| sink_margin_v | 0.049 | 0.110 | 0.169 | above 0 |
+| recording_mw | 2.33 | 2.66 | 3.04 | 2.4 at tt |
+| converting_mw | 0.087 | 0.096 | 0.107 | 0.1 at tt |
+| clamp_v (pin at 0 V, converting) | 0.213 | 0.368 | 0.522 | inside the stored span |
+
+The buffer_dc runs are in sample_slow, sample_tt_dc and sample_fast. The powers count the input_buffer supply only. The 10 uA into ibias comes from bias_gen and is not included.
+
+Every run took well under a CPU minute: bandwidth 6 to 12 s for both temperatures, noise 2 to 4 s, buffer_dc 8 to 12 s.
+
+## Not met
+
+- Follower gain is 0.82 to 0.83 against the 0.85 budget at every corner. Body effect alone costs about 10% (the ideal-sink gain was 0.88), and the sink output conductance (1.1 to 1.5 mS at 2 mA, much the same at L from 0.25 to 1 um) costs the rest. A cascoded sink has no headroom above the 0.17 V stored bottom at slow. The gain is the same for every cell, since the follower is shared.
+- Sink Vdsat is 0.12 V at slow, -40 C against the 0.10 V budget. The sink stays saturated with 49 mV of margin at the bottom of the span. A wider sink would add bus capacitance and, at L = 0.5 um, more output conductance.
+- Bus capacitance at slow is 1.23 to 1.28 pF, a little above the 1.0 to 1.2 pF estimate, mostly the sink drain. Bandwidth still has more than 2x margin on the 800 MHz limit.
+- Recording power at tt is 2.66 mW against 2.4 mW, because the follower current rises from 1.95 to 2.28 mA over the span with the sink's output conductance.
+- One operating point still falls back to a transient operating point in the bandwidth and noise benches at slow, 85 C, and in buffer_dc at tt. The figures agree with those of the earlier runs whose operating point converged directly.
+- Pedestal and channel charge, slewing on a 300 ps edge, hold droop while converting and mismatch were not simulated here.
+
+## Design failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Tracking cells sat 22 mV off the bus at DC | the array was placed on a net named bus_array in the first bench | array bus joined to the buffer bus |
+| Sink current 2.8 to 3.3 mA instead of 2 mA | a 1.2 um diode against 10 um sink fingers has a lower threshold (narrow-width effect) | diode widened to 1/143 of the sink width, which gives about 200:1 |
+| Follower Vgs 0.645 V at slow with 160 um / 0.13 um | threshold too high at that width | widened to 240 um at 0.13 um, Vgs 0.58 to 0.62 V (a 0.18 um follower lowers the threshold in this kit and put Vgs under 0.55 V at the bottom) |
+| R_on 399 ohm at slow, 85 C with a 6 um switch | mobility at 85 C | switch widened to 7 um, 320 ohm |
+| Operating point fell back to a transient one at slow | held cells and the dummy nodes float at DC | 1 Tohm rshunt, itl1 = 500 and nodesets near mid-span, which cure most runs but not all (see Not met) |
+| Figures lost between analyses in the bandwidth bench | vectors made by let belong to the plot of their own analysis | figures printed after each analysis, the lowest taken from plot-qualified names, with lt and ge in place of < and >, which ngspice read as redirection |
