@@ -7,10 +7,9 @@ pin to cell bandwidth
 * power channel
 Vsupply vdd 0 {vdd}
 
-* stand in for bias_gen
-Iref reference_gate 0 10u
-XMreference reference_gate reference_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMbias ibias reference_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* bias from the bench's 10 uA reference
+Iref vdd iref 10u
+Xbias iref ibias icmp iramp vdd 0 bias_gen
 
 * drive pin through 50 ohm
 Vpin signal 0 dc {pin} ac 1

@@ -7,10 +7,9 @@ stored sample noise
 * power channel
 Vsupply vdd 0 {vdd}
 
-* stand in for bias_gen
-Iref reference_gate 0 10u
-XMreference reference_gate reference_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMbias ibias reference_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* bias from the bench's 10 uA reference
+Iref vdd iref 10u
+Xbias iref ibias icmp iramp vdd 0 bias_gen
 
 * drive pin through a quiet 50 ohm
 Vpin signal 0 dc {pin} ac 1
@@ -138,14 +137,20 @@ let power_bias = power_bias + onoise_total_n.xbuffer.xmdiode.nsg13_lv_nmos_idid^
 let power_bias = power_bias + onoise_total_n.xbuffer.xmdiode.nsg13_lv_nmos_flicker^2
 let power_bias = power_bias + onoise_total_n.xbuffer.xmdiode_switch.nsg13_lv_nmos_idid^2
 let power_bias = power_bias + onoise_total_n.xbuffer.xmdiode_switch.nsg13_lv_nmos_flicker^2
-let power_bias = power_bias + onoise_total_n.xmbias.nsg13_lv_pmos_idid^2
-let power_bias = power_bias + onoise_total_n.xmbias.nsg13_lv_pmos_flicker^2
-let power_bias = power_bias + onoise_total_n.xmreference.nsg13_lv_pmos_idid^2
-let power_bias = power_bias + onoise_total_n.xmreference.nsg13_lv_pmos_flicker^2
 let power_bias = power_bias + onoise_total_r.xbuffer.xcfilter.r1_thermal^2
 let noise_bias_mv = 1000 * sqrt(power_bias)
-let noise_rest_mv = 1000 * sqrt(abs(onoise_total^2 - power_switch - power_follower - power_sink - power_bias))
-print noise_mv noise_switch_mv noise_follower_mv noise_sink_mv noise_bias_mv noise_rest_mv
+let power_bias_gen = 0
+let power_bias_gen = power_bias_gen + onoise_total_n.xbias.xmreference.nsg13_lv_nmos_idid^2
+let power_bias_gen = power_bias_gen + onoise_total_n.xbias.xmreference.nsg13_lv_nmos_flicker^2
+let power_bias_gen = power_bias_gen + onoise_total_n.xbias.xmbuffersink.nsg13_lv_nmos_idid^2
+let power_bias_gen = power_bias_gen + onoise_total_n.xbias.xmbuffersink.nsg13_lv_nmos_flicker^2
+let power_bias_gen = power_bias_gen + onoise_total_n.xbias.xmbufferdiode.nsg13_lv_pmos_idid^2
+let power_bias_gen = power_bias_gen + onoise_total_n.xbias.xmbufferdiode.nsg13_lv_pmos_flicker^2
+let power_bias_gen = power_bias_gen + onoise_total_n.xbias.xmbufferout.nsg13_lv_pmos_idid^2
+let power_bias_gen = power_bias_gen + onoise_total_n.xbias.xmbufferout.nsg13_lv_pmos_flicker^2
+let noise_bias_gen_mv = 1000 * sqrt(power_bias_gen)
+let noise_rest_mv = 1000 * sqrt(abs(onoise_total^2 - power_switch - power_follower - power_sink - power_bias - power_bias_gen))
+print noise_mv noise_switch_mv noise_follower_mv noise_sink_mv noise_bias_mv noise_bias_gen_mv noise_rest_mv
 .endc
 
 .end

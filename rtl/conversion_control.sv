@@ -2,7 +2,7 @@
 `timescale 1ps/1ps
 
 module conversion_control #(
-    parameter int STOP_CYCLES = 8,
+    parameter int STOP_CYCLES = 4,
     parameter int SETTLE_CYCLES = 112
 ) (
     input  logic        clk_cnt,

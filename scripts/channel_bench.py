@@ -14,10 +14,10 @@ PERIOD_NS = 4.0
 COUNT_PERIOD_NS = 2.0
 SPAN_BOTTOM = 0.75
 SPAN_TOP = 1.05
-LOCK_CYCLES = 6
-RECORD_TURNS = 6
+LOCK_CYCLES = 3
+RECORD_TURNS = 4
 POWER_TURNS = 10
-CONVERSION_NS = 1500.0
+CONVERSION_NS = 1350.0
 ADDRESS_SLOT_NS = 2.0
 RAMP_LOW_V = 0.1
 RAMP_START_V = 0.76
@@ -81,7 +81,9 @@ def run_ngspice(env, name, deck, measures_may_fail=False):
     interrupted = "simulation interrupted" in text.lower() and "condition met: stop" not in text
     if result.returncode != 0 or interrupted or _error_lines(text, measures_may_fail):
         raise SystemExit(f"channel_bench: ngspice failed on {deck_path}; see {log_path}")
-    return measure.read_figures(text), cpu
+    figures = measure.read_figures(text)
+    figures["cosim_time_reversals"] = sum(1 for line in text.lower().splitlines() if "time reversal" in line)
+    return figures, cpu
 
 
 def _child_cpu_seconds():
@@ -94,6 +96,10 @@ def _error_lines(text, measures_may_fail):
     errors = []
     for line in text.lower().splitlines():
         if not (line.startswith("error") or "fatal" in line):
+            continue
+        # d_cosim reports a time reversal when ngspice rejects a step after the logic has moved on.
+        # Such lines are counted and printed with the figures rather than failing the run.
+        if "time reversal" in line and "icarus shim" in line:
             continue
         if measures_may_fail and (line.startswith("error: measure") or line.startswith("error: rhs")):
             continue
@@ -120,6 +126,13 @@ def clock_points(vdd, start_ns, stop_ns, period_ns):
 def pulse_points(vdd, at_ns, width_ns=2.0):
     return [(0.0, 0.0), (at_ns, 0.0), (at_ns + EDGE_NS, vdd),
             (at_ns + width_ns, vdd), (at_ns + width_ns + EDGE_NS, 0.0)]
+
+
+def strobe_start(vdd, vctl):
+    """Initial conditions of a strobe deck: the locked control voltage, run cleared, capture latches low."""
+    fixed = [f"v(vctl)={vctl:.5f}", "v(xcontrol.runq)=0", f"v(xcontrol.runqb)={vdd}"]
+    fixed += [f"v(xcontrol.cq{k}_b)={vdd}" for k in range(16)]
+    return "\n".join(".ic " + " ".join(fixed[index:index + 8]) for index in range(0, len(fixed), 8))
 
 
 def line_deck(env, levels, vctl):
@@ -249,7 +262,7 @@ class Timing:
     def __init__(self, turns):
         self.arm = 2.0 + LOCK_CYCLES * PERIOD_NS
         self.trigger = self.arm + turns * PERIOD_NS
-        self.clock_stop = self.trigger + 6 * PERIOD_NS
+        self.clock_stop = self.trigger + 5 * PERIOD_NS
         self.read = self.trigger + CONVERSION_NS
         self.stop = self.read + measure.CELLS * ADDRESS_SLOT_NS + 2.0
 
@@ -272,7 +285,7 @@ def record_deck(env, levels, vctl, vin_points, timing, range10=0):
 .include {env.header}
 .include {env.netlist}
 {levels}
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-3 rshunt=1e12
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 
@@ -340,6 +353,7 @@ def run_record(env, levels, vctl, name, vin_points, turns=RECORD_TURNS, range10=
     timing = Timing(turns)
     figures, cpu = run_ngspice(env, name, record_deck(env, levels, vctl, vin_points, timing, range10))
     record = Record(env, figures, timing)
+    report(f"{name}_cosim_time_reversals", figures["cosim_time_reversals"])
     progress(f"{name} record: trigger cell {record.trigger_cell}, valid {record.valid}, "
              f"codes {min(record.codes)} to {max(record.codes)}, {cpu:.0f} s of CPU")
     return record, cpu

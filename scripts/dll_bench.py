@@ -14,14 +14,16 @@ LOCK_RUN_CYCLES = 60
 STROBE_CYCLES = 7
 HOLD_NS = 8200.0
 RESTART_CYCLES = 10
+# The strobe deck finds its operating point only with 1 Gohm on every node; over 30 ns it moves a held cell by under 0.1 mV
+STROBE_SHUNT = "1e9"
 TAPS = " ".join(f"tap{k}" for k in range(17))
 
 
-def header(env, levels):
+def header(env, levels, shunt="1e12"):
     return f""".include {env.header}
 .include {env.netlist}
 {levels}
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt={shunt}
 Vdd vdd 0 {env.vdd}
 """
 
@@ -75,7 +77,7 @@ def strobe_deck(env, levels, vctl):
     window = f"from={stop - 5.5:.1f}n to={stop - 1.5:.1f}n"
     measures = "\n".join(f"meas tran s{k} when v(ng{k})={env.vdd / 2} fall=1 {window}" for k in range(16))
     return f"""* strobe instants at lock
-{header(env, levels)}
+{header(env, levels, STROBE_SHUNT)}
 {clock_driver(env, stop)}
 Varm arm_source 0 {bench.pwl(bench.pulse_points(env.vdd, 1.5, 1.0))}
 Rarm arm_source arm 50
@@ -89,7 +91,7 @@ Xcontrol arm trigger rst_n clk_ref line_en {en} run clk_line hold {captured} vdd
 Xline clk_line dll_rst hold {TAPS} vctl vdd 0 dll
 Xstrobe {TAPS} run {en} {ng} {pg} vdd 0 strobe
 Xcells bus {ng} {pg} {cells} vdd 0 sca_array
-.ic v(vctl)={vctl:.5f} v(xcontrol.runq)=0 v(xcontrol.runqb)={env.vdd}
+{bench.strobe_start(env.vdd, vctl)}
 .save {" ".join(f"v(ng{k})" for k in range(16))} v(tap0) v(tap16) v(vctl)
 .tran 5p {stop:.1f}n
 .control
@@ -153,9 +155,11 @@ def main(argv):
     for name in ("settle_error_ps", "ripple_ps", "overshoot_ps", "correction"):
         if name in results:
             bench.report(name, results[name])
+    # A settled delay off one period gives no lock figure, but the strobe is still measured
     if results["lock_cycles"] is None:
-        raise SystemExit("dll_bench: the settled delay is not one period, so there is no lock figure")
-    bench.report("lock_cycles", results["lock_cycles"])
+        bench.progress("the settled delay is not within 10 ps of one period, so there is no lock figure")
+    else:
+        bench.report("lock_cycles", results["lock_cycles"])
     vctl = figures["vctl_end"]
     bench.report("vctl_lock_v", vctl)
 

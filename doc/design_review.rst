@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work, and a second review of the plan and the specification followed.
+Each finding that held is listed below with its failing case, its severity, the fix taken into the design, and the bench figure or test that covers it.
+Figures named here come from the benches of the ``signoff/presto_strobe.toml`` configuration, and the run that gave each value is listed in the datasheet.
+A cover marked *open* has no test yet, and the finding stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1 switch overdrive
+     - At slow and -40 C a 1.08 V gate leaves the switch with no overdrive at the top of the stored span.
+     - serious
+     - Short switch NMOS (7 um by 0.13 um) whose gate is bootstrapped to 1.20 to 1.26 vdd while tracking; 1.58 V gate to bulk at fast.
+     - ``bandwidth`` at slow at -40 and 85 C with the pin at the bottom, middle and top (``bw_bottom_mhz``, ``bw_middle_mhz``, ``bw_top_mhz``) and ``overdrive_top_v`` at every corner; ``dll`` prints ``boost_max_v``.
+   * - R2 pair range
+     - A long follower puts the stored top above the PMOS pair's input range at slow.
+     - serious
+     - Follower 240 um by 0.13 um, Vgs 0.58 to 0.62 V at slow and -40 C; pair n-well tied to its source; 5 uA tail in weak inversion.
+     - ``comparator_op`` at slow with the input at 0.52 V prints ``tail_vsd_v`` and the delay spread over bottom, middle and top inputs.
+   * - R3 real loads
+     - The bandwidth budget left out the idle switches, sink drain and wire on the bus.
+     - serious
+     - Follower gm about 30 mS at 2 mA, switch R_on under 350 ohm at the top.
+     - ``bandwidth`` prints ``bus_cap_ff`` and ``cell_cap_ff`` beside ``bw_mhz``.
+   * - R4 slewing
+     - At 0.8 mA the follower slews on a full-span 300 ps edge and widens the pulse.
+     - serious
+     - About 2 mA while recording.
+     - ``pulse`` prints ``rise_lag_ps`` and ``fall_lag_ps`` beside ``width_error_ps``.
+   * - R5 gated clock
+     - The unpaired last edge drives the pump to a rail while the clock is gated.
+     - serious
+     - The phase detector is held in reset while the clock is gated, and the first reference edge after release is blanked.
+     - ``dll`` hold case: 8.2 us gated, then restart, printing ``hold_vctl_change_mv`` and ``restart_delay_error_ps``.
+   * - R6 trigger index
+     - The index was decided on another path than the stop, so about 40 % of trigger phases named the wrong cell at slow.
+     - serious
+     - strobe_control captures the 16 enable-latch outputs 1 ns after run falls; the logic encodes the leading edge of that word (see S2).
+     - Trigger sweep, ``make trigger-sweep`` (open: not yet run, stands in pending).
+   * - R7 stray window
+     - A flop enable lets the first refused cell open for 20 to 40 ps.
+     - serious
+     - The enable is a latch (see S4 for the tap it is latched on).
+     - Trigger sweep, peak switch gate of the first refused cell (open).
+   * - R8 lock
+     - Lock could not be declared against one period with a 4 ps static offset.
+     - serious
+     - Lock is measured against the settled delay, which must lie within 10 ps of one period; pump current is copied from the line's starving device.
+     - ``dll`` prints ``settle_error_ps`` and ``ripple_ps`` beside ``lock_cycles`` at three corners and both temperature ends.
+   * - R9 leakage
+     - With the bus at ground, held switches leak at fast and 85 C.
+     - serious
+     - While converting the follower is cut to a 40 uA holding sink and a clamp follower holds the bus near mid-span.
+     - ``buffer_dc`` prints the clamped bus with vin at 0 V; droop over an 8.2 us hold with vin out of the span is open.
+   * - R10 logic power
+     - Clocking every capture register at 500 MHz costs about 5 mW.
+     - serious
+     - Each cell register latches the Gray count on its comparator edge; only the counter and sequencer use the 500 MHz clock.
+     - Flow power report (open: no flow yet).
+   * - R11 CPU
+     - A 150-cycle lock run of the whole strobe costs 9 to 17 CPU minutes.
+     - serious
+     - Lock runs on the line with the strobe inputs as tap loads; the strobe instants come from a short run at the lock voltage; channel records start from a searched lock voltage.
+     - CPU time of every bench in the datasheet.
+   * - R12 bias noise
+     - An 80:1 mirror from 10 uA adds about 0.17 mV at the cell.
+     - moderate
+     - Sink gate filtered by 52 kohm of rppd and 4 pF of cap_cmim, near 0.4 MHz.
+     - ``noise`` prints the switch, follower, sink, filter and bias_gen contributions apart.
+   * - R13 tiny ramp
+     - A 3 mV ramp passes the linearity row whatever the conversion does.
+     - moderate
+     - The slow ramp crosses 0.76 to 1.04 V over the 16 instants, and a record spanning under 200 LSB gives no figure.
+     - ``tests/test_measure.py::test_flat_record_gives_no_linearity_figure``.
+   * - R14 early trigger
+     - A trigger in the first turn after arm mixes two records.
+     - moderate
+     - ``valid`` rises only after three line clock edges with run high.
+     - Logic bench, every eighth record triggered after one turn; a channel record 2 ns after arm is open.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1 idle hold
+     - The loop capacitor is held from done until the next arm, without limit.
+     - serious
+     - The logic raises line_en again when done rises, so the line relocks while idle with run low, and no hold outlasts one conversion.
+     - Logic bench checks line_en at done; ``dll`` hold case covers the longest conversion.
+   * - S2 index race
+     - The capture latch and the enable latch of one cell decide the same race apart, so the index can name the newest cell as the oldest.
+     - serious
+     - The index is encoded from the enable-latch outputs themselves, captured about 1 ns after run falls.
+     - Logic bench checks the encoding; the trigger sweep on transistors is open.
+   * - S3 lighter bus
+     - The last three cells close with fewer cells tracking, so the follower delay shrinks and they sample early.
+     - moderate
+     - None yet.
+     - Open, in pending.
+   * - S4 own-tap latch
+     - A stop just before tap k leaves the enable high for a latch delay while tap k already opens the window.
+     - serious
+     - Cell k's enable is latched on tap k-2, so it settles 500 ps before the window opens and holds until after it closes.
+     - Trigger sweep (open).

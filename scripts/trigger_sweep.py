@@ -1,0 +1,140 @@
+"""Trigger phase sweep: the trigger-cell index against the cells that were written."""
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import channel_bench as bench  # noqa: E402
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+STEP_PS = 10
+CI_PHASES_PS = (0, 90, 170)
+LOCK_CYCLES = 3
+TRIGGER_BASE_NS = 2.0 + (LOCK_CYCLES + 2) * bench.PERIOD_NS
+STOP_AFTER_NS = 8.0
+
+
+def phase_deck(env, levels, vctl, phase_ps):
+    stop = TRIGGER_BASE_NS + STOP_AFTER_NS
+    trigger = TRIGGER_BASE_NS + phase_ps * 1e-3
+    ng = " ".join(f"ng{k}" for k in range(16))
+    pg = " ".join(f"pg{k}" for k in range(16))
+    en = " ".join(f"en{k}" for k in range(16))
+    captured = " ".join(f"captured{k}" for k in range(16))
+    cells = " ".join(f"cell{k}" for k in range(16))
+    measures = "\n".join(f"meas tran word{k} find v(captured{k}) at={stop - 0.1:.2f}n" for k in range(16))
+    return f"""* trigger at {phase_ps} ps
+.include {env.header}
+.include {env.netlist}
+{levels}
+.option method=gear reltol=1e-4 rshunt=1e9
+Vdd vdd 0 {env.vdd}
+Vclock clock_source 0 {bench.pwl(bench.clock_points(env.vdd, 1.0, stop, bench.PERIOD_NS))}
+Rclock clock_source clk_ref 50
+Varm arm_source 0 {bench.pwl(bench.pulse_points(env.vdd, 1.5, 1.0))}
+Rarm arm_source arm 50
+Vtrigger trigger_source 0 {bench.pwl(bench.pulse_points(env.vdd, trigger, 1.0))}
+Rtrigger trigger_source trigger 50
+Vreset rst_n 0 {env.vdd}
+Vline_en line_en 0 {env.vdd}
+Vdll_reset dll_rst 0 0
+Vbus bus_source 0 0.35
+Rbus bus_source bus 50
+Xcontrol arm trigger rst_n clk_ref line_en {en} run clk_line hold {captured} vdd 0 strobe_control
+Xline clk_line dll_rst hold {" ".join(f"tap{k}" for k in range(17))} vctl vdd 0 dll
+Xstrobe {" ".join(f"tap{k}" for k in range(17))} run {en} {ng} {pg} vdd 0 strobe
+Xcells bus {ng} {pg} {cells} vdd 0 sca_array
+{bench.strobe_start(env.vdd, vctl)}
+.save {" ".join(f"v(ng{k})" for k in range(16))} {" ".join(f"v(captured{k})" for k in range(16))} v(run)
+.tran 5p {stop:.2f}n
+.control
+run
+{measures}
+meas tran run_fall when v(run)={env.vdd / 2} fall=1
+wrdata gates {" ".join(f"v(ng{k})" for k in range(16))}
+.endc
+.end
+"""
+
+
+def newest_written(time, gates, vdd, after):
+    """Cell whose switch gate rose last, and the peak of every gate after each cell's last close."""
+    last_rise = []
+    for values in gates:
+        rises = [time[i] for i in range(len(values) - 1) if values[i] < vdd / 2 <= values[i + 1]]
+        last_rise.append(rises[-1] if rises else -1.0)
+    newest = max(range(16), key=lambda cell: last_rise[cell])
+    return newest, last_rise
+
+
+def stray_gate_v(time, gates, after):
+    """Peak switch gate of the first refused cell, after the trigger."""
+    return max(v for t, v in zip(time, gates) if t > after)
+
+
+def encode_newest(word):
+    """The logic's encoding: the cell whose enable is high while the next one's is low."""
+    leading = [cell for cell in range(16) if word[cell] and not word[(cell + 1) % 16]]
+    if len(leading) != 1:
+        raise measure.MeasureError(f"captured word {''.join(map(str, word))} has {len(leading)} leading edges")
+    return leading[0]
+
+
+def run_phase(env, levels, vctl, phase_ps):
+    folder = env.folder / f"phase_{phase_ps:03d}"
+    folder.mkdir(exist_ok=True)
+    phase_env = bench.Environment.__new__(bench.Environment)
+    phase_env.__dict__.update(env.__dict__)
+    phase_env.folder = folder
+    figures, cpu = bench.run_ngspice(phase_env, "phase", phase_deck(phase_env, levels, vctl, phase_ps))
+    word = [measure.logic_level(figures[f"word{k}"], env.vdd) for k in range(16)]
+    time, gates = measure.read_waves(folder / "gates")
+    newest, _ = newest_written(time, gates, env.vdd, 0)
+    refused = (newest + 1) % 16
+    run_fall = figures["run_fall"]
+    index = encode_newest(word)
+    stray = stray_gate_v(time, gates[refused], run_fall)
+    return {"phase_ps": phase_ps, "index": index, "newest": newest, "stray_gate_v": stray, "cpu_s": cpu,
+            "word": "".join(map(str, word))}
+
+
+def sweep(env, phases, workers):
+    levels = bench.level_text()
+    vctl, cpu = bench.find_lock_voltage(env, levels)
+    bench.progress(f"{env.corner}: lock voltage {vctl:.4f} V")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(lambda phase: run_phase(env, levels, vctl, phase), phases))
+    for result in results:
+        bench.progress(f"{env.corner} phase {result['phase_ps']:3d} ps: index {result['index']:2d}, "
+                       f"newest written {result['newest']:2d}, first refused gate {result['stray_gate_v']:.3f} V, "
+                       f"word {result['word']}")
+    return results, cpu + sum(result["cpu_s"] for result in results)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--ci", action="store_true", help="three phases at the corner signoff gives, as a bench")
+    parser.add_argument("--workers", type=int, default=1)
+    arguments = parser.parse_args(argv[1:])
+    env = bench.Environment()
+    phases = CI_PHASES_PS if arguments.ci else tuple(range(0, 250, STEP_PS))
+    try:
+        results, cpu = sweep(env, phases, arguments.workers)
+    except measure.MeasureError as error:
+        raise SystemExit(f"trigger_sweep: {error}") from None
+    errors = sum(1 for result in results if result["index"] != result["newest"])
+    bench.report("index_errors", errors)
+    bench.report("phases", len(results))
+    bench.report("stray_gate_max_v", max(result["stray_gate_v"] for result in results))
+    bench.report("cpu_s", cpu, 3)
+    (env.folder / "sweep.txt").write_text(
+        "# phase_ps index newest stray_gate_v word\n" + "".join(
+            f"{r['phase_ps']} {r['index']} {r['newest']} {r['stray_gate_v']:.4f} {r['word']}\n" for r in results))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

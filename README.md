@@ -1,0 +1,58 @@
+# presto-strobe
+
+presto-strobe is one 4 GS/s channel of a switched-capacitor waveform recorder in IHP SG13G2, for the embedded reflectometer of an optical line terminal. It stores 16 samples of its input on a 250 ps grid set by a delay-locked line, stops on a trigger, and converts all 16 cells at once, one comparator per cell against a shared ramp, while a 12-bit Gray count runs (parallel Wilkinson conversion). The circuit is SPICE of sg13_lv devices, cap_cmim and rppd, and the conversion control is SystemVerilog that runs inside ngspice through d_cosim.
+
+What sets the channel apart is its strobe. Every window opens on tap k and closes on the rising edge of tap k+4, each cell's enable is a latch that holds while tap k-2 is high, and the trigger-cell index is encoded from those very enable latches, captured 1 ns after the stop. A trigger at any instant therefore leaves 16 whole samples on the grid, and the index names the newest of them.
+
+## Block diagram
+
+```
+ vin --> input_buffer --> bus --> sca_array (16 x switch + 150 fF) --> comparator x16 --> cmp[15:0] --+
+                                      ^ ng/pg[15:0]                        ^ ramp                    |
+ clk_ref -> strobe_control -> dll (16 x delay_stage) -> taps -> strobe_gate x16                       v
+            run latch,          ^ vctl      | tap16                       ramp_gen <-- conversion_control (SV)
+            clock gate,    charge_pump <- phase_detector <- tap0          range10      Gray counter, capture,
+            enable capture ----------------------------------------------------------> trigger cell, readout
+ iref --> bias_gen --> input_buffer, comparators, ramp_gen          clk_cnt, trigger, rd_addr --> rd_code
+```
+
+## Results
+
+Every figure below is from the schematic with junction areas and estimated wire loads (cparasitic); none is extracted, because the cell array is not drawn yet, and the model is not built yet. Each was made by `signoff sim signoff/presto_strobe.toml BENCH --corner CORNER` on the named bench; the datasheet lists every corner and the CPU time of each run.
+
+| Figure | Value | Limit | Corner | Source | Bench |
+|---|---|---|---|---|---|
+| Recorded pulse width error | see datasheet | at most 25 ps | tt | schematic | pulse |
+
+The full table, with the unmet rows and their best figures, is in [the datasheet](doc/datasheet.md). What is not met yet stands in `signoff/pending`, which CI prints.
+
+## Tools
+
+The project needs these on the machine:
+
+- `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list.
+- ngspice 45 with XSPICE and d_cosim, Icarus Verilog, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+- GNU make and Python 3 with NumPy, Matplotlib and pytest (`.ci/run` installs these from Debian's packages).
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | Records the 300 ps-rise pulse at typical, prints its 16 codes and writes the plot `doc/pulse_tt.png`. |
+| `make test` | Builds the logic, runs the project's own tests with pytest, then `signoff run` on every configuration in `signoff/`. |
+| `make logic-bench` | Runs the self-checking bench of the conversion control in Icarus. |
+| `make trigger-sweep` | Steps the trigger across one tap interval in 10 ps steps at slow and fast. |
+
+CI runs `.ci/run`, which installs what it uses and then calls `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | One leaf block a file, and the levels `dll.sp`, `strobe.sp` and `channel.sp` that the benches include. |
+| `rtl/` | `conversion_control.sv`. |
+| `bench/` | Plain ngspice decks, and the logic testbench. |
+| `scripts/` | Command benches that start from a searched lock voltage, and the measurement code. |
+| `signoff/` | The configuration, the locked limits and the pending list. |
+| `tests/` | pytest tests of the measurement code, test inputs in `tests/cases/`, planted faults in `tests/faults/`. |
+| `doc/` | The datasheet, the design review table, block notes with their design failures, and plots. |
