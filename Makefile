@@ -42,7 +42,10 @@ signoff:
 
 # Step the trigger across one tap interval at slow and fast
 trigger-sweep: rtl
-	$(PYTHON) scripts/trigger_sweep.py slow fast
+	for corner in slow fast; do \
+	  signoff sim bench/sweep/trigger_sweep.toml trigger_sweep --corner $$corner || exit 1; \
+	  cp build/signoff/trigger_sweep.sim.trigger_sweep/spec/trigger_sweep/$$corner/sweep.txt doc/trigger_sweep_$$corner.txt; \
+	done
 
 clean:
 	rm -rf build

@@ -32,7 +32,7 @@ XMn y a vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMp y a vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends"""
 # Three strobe_gate inputs and their wire stand in for the strobe on every tap
-TAP_LOAD_FF = 23
+TAP_LOAD_FF = 20
 
 
 def progress(message):
@@ -126,6 +126,37 @@ def clock_points(vdd, start_ns, stop_ns, period_ns):
 def pulse_points(vdd, at_ns, width_ns=2.0):
     return [(0.0, 0.0), (at_ns, 0.0), (at_ns + EDGE_NS, vdd),
             (at_ns + width_ns, vdd), (at_ns + width_ns + EDGE_NS, 0.0)]
+
+
+def strobe_fixture(env, vctl, stop_ns, trigger_ns=None):
+    """The locked line, strobe control, strobe gates and switches of a strobe deck, armed at 1.5 ns.
+
+    The bus is held at mid-span through 50 ohm, and line_en gates the clock for the first half
+    nanosecond, so the phase detector starts in reset."""
+    en = " ".join(f"en{k}" for k in range(16))
+    captured = " ".join(f"captured{k}" for k in range(16))
+    ng = " ".join(f"ng{k}" for k in range(16))
+    pg = " ".join(f"pg{k}" for k in range(16))
+    cells = " ".join(f"cell{k}" for k in range(16))
+    taps = " ".join(f"tap{k}" for k in range(17))
+    trigger = "0" if trigger_ns is None else pwl(pulse_points(env.vdd, trigger_ns, 1.0))
+    return f"""Vdd vdd 0 {env.vdd}
+Vclock clock_source 0 {pwl(clock_points(env.vdd, 1.0, stop_ns, PERIOD_NS))}
+Rclock clock_source clk_ref 50
+Varm arm_source 0 {pwl(pulse_points(env.vdd, 1.5, 1.0))}
+Rarm arm_source arm 50
+Vtrigger trigger_source 0 {trigger}
+Rtrigger trigger_source trigger 50
+Vreset rst_n 0 {env.vdd}
+Vline_en line_en 0 {pwl([(0, 0), (0.5, 0), (0.5 + EDGE_NS, env.vdd)])}
+Vdll_reset dll_rst 0 0
+Vbus bus_source 0 0.35
+Rbus bus_source bus 50
+Xcontrol arm trigger rst_n clk_ref line_en {en} run clk_line hold {captured} vdd 0 strobe_control
+Xline clk_line dll_rst hold {taps} vctl vdd 0 dll
+Xstrobe {taps} run {en} {ng} {pg} vdd 0 strobe
+Xcells bus {ng} {pg} {cells} vdd 0 sca_array
+{strobe_start(env.vdd, vctl)}"""
 
 
 def strobe_start(vdd, vctl):
@@ -268,7 +299,10 @@ class Timing:
 
 
 def record_deck(env, levels, vctl, vin_points, timing, range10=0):
-    """One locked record, its conversion and its readout."""
+    """One locked record, its conversion and its readout.
+
+    Every node carries 100 Gohm to ground, without which some mismatch samples find no operating
+    point; over a 1.5 us conversion it moves a held cell by under 0.1 mV."""
     vdd = env.vdd
     outputs = " ".join(f"rd_code{k}" for k in range(11, -1, -1)) + " " + " ".join(f"trig_cell{k}" for k in range(3, -1, -1))
     addresses = "\n".join(f"Vaddress{bit} rd_addr{bit} 0 {pwl(address_points(vdd, bit, timing.read))}" for bit in range(4))
@@ -285,7 +319,7 @@ def record_deck(env, levels, vctl, vin_points, timing, range10=0):
 .include {env.header}
 .include {env.netlist}
 {levels}
-.option method=gear reltol=1e-3 rshunt=1e12
+.option method=gear reltol=1e-3 rshunt=1e11
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 
@@ -375,8 +409,13 @@ def vin_pulse(rise_50_ns, base=SPAN_BOTTOM, top=SPAN_TOP):
             (start + edge + PULSE_TOP_NS, top), (start + 2 * edge + PULSE_TOP_NS, base)]
 
 
-def vin_ramp(start_ns, stop_ns, low=RAMP_START_V, high=RAMP_STOP_V):
-    return [(0.0, low), (start_ns, low), (stop_ns, high)]
+def vin_ramp(start_ns, stop_ns, low=RAMP_START_V, high=RAMP_STOP_V, lead_ns=1.0):
+    """A ramp through low at start and high at stop, begun a nanosecond early so that the
+    follower has left the ramp's corner behind before the oldest sample."""
+    slope = (high - low) / (stop_ns - start_ns)
+    begin = start_ns - lead_ns
+    end = stop_ns + lead_ns / 2
+    return [(0.0, low - slope * lead_ns), (begin, low - slope * lead_ns), (end, high + slope * lead_ns / 2)]
 
 
 def bench_pulse(env, levels, vctl):

@@ -24,7 +24,6 @@ def header(env, levels, shunt="1e12"):
 .include {env.netlist}
 {levels}
 .option method=gear reltol=1e-4 rshunt={shunt}
-Vdd vdd 0 {env.vdd}
 """
 
 
@@ -44,6 +43,7 @@ def lock_deck(env, levels):
     stop = RESET_NS + LOCK_RUN_CYCLES * bench.PERIOD_NS
     return f"""* line lock from reset
 {header(env, levels)}
+Vdd vdd 0 {env.vdd}
 {clock_driver(env, stop)}
 Xdriver1 clk_ref clock_b vdd 0 bench_inverter
 Xdriver2 clock_b clk_line vdd 0 bench_inverter
@@ -68,30 +68,12 @@ wrdata lock_taps {" ".join(f"v(tap{k})" for k in range(17))}
 def strobe_deck(env, levels, vctl):
     """The locked line driving the strobe gates and switches, run high."""
     stop = 2.0 + STROBE_CYCLES * bench.PERIOD_NS
-    ng = " ".join(f"ng{k}" for k in range(16))
-    pg = " ".join(f"pg{k}" for k in range(16))
-    en = " ".join(f"en{k}" for k in range(16))
-    captured = " ".join(f"captured{k}" for k in range(16))
-    cells = " ".join(f"cell{k}" for k in range(16))
     # Every cell closes exactly once in any one period of the locked line
     window = f"from={stop - 5.5:.1f}n to={stop - 1.5:.1f}n"
     measures = "\n".join(f"meas tran s{k} when v(ng{k})={env.vdd / 2} fall=1 {window}" for k in range(16))
     return f"""* strobe instants at lock
 {header(env, levels, STROBE_SHUNT)}
-{clock_driver(env, stop)}
-Varm arm_source 0 {bench.pwl(bench.pulse_points(env.vdd, 1.5, 1.0))}
-Rarm arm_source arm 50
-Vtrigger trigger 0 0
-Vreset rst_n 0 {env.vdd}
-Vline_en line_en 0 {env.vdd}
-Vdll_reset dll_rst 0 0
-Vbus bus_source 0 0.35
-Rbus bus_source bus 50
-Xcontrol arm trigger rst_n clk_ref line_en {en} run clk_line hold {captured} vdd 0 strobe_control
-Xline clk_line dll_rst hold {TAPS} vctl vdd 0 dll
-Xstrobe {TAPS} run {en} {ng} {pg} vdd 0 strobe
-Xcells bus {ng} {pg} {cells} vdd 0 sca_array
-{bench.strobe_start(env.vdd, vctl)}
+{bench.strobe_fixture(env, vctl, stop)}
 .save {" ".join(f"v(ng{k})" for k in range(16))} v(tap0) v(tap16) v(vctl)
 .tran 5p {stop:.1f}n
 .control
@@ -116,6 +98,7 @@ def hold_deck(env, levels, vctl):
                       (restart - 1.0, env.vdd), (restart - 1.0 + bench.EDGE_NS, 0)])
     return f"""* gated hold and restart
 {header(env, levels)}
+Vdd vdd 0 {env.vdd}
 {clock_driver(env, stop, points=points)}
 Xdriver1 clk_ref clock_b vdd 0 bench_inverter
 Xdriver2 clock_b clk_line vdd 0 bench_inverter

@@ -20,34 +20,13 @@ STOP_AFTER_NS = 8.0
 def phase_deck(env, levels, vctl, phase_ps):
     stop = TRIGGER_BASE_NS + STOP_AFTER_NS
     trigger = TRIGGER_BASE_NS + phase_ps * 1e-3
-    ng = " ".join(f"ng{k}" for k in range(16))
-    pg = " ".join(f"pg{k}" for k in range(16))
-    en = " ".join(f"en{k}" for k in range(16))
-    captured = " ".join(f"captured{k}" for k in range(16))
-    cells = " ".join(f"cell{k}" for k in range(16))
     measures = "\n".join(f"meas tran word{k} find v(captured{k}) at={stop - 0.1:.2f}n" for k in range(16))
     return f"""* trigger at {phase_ps} ps
 .include {env.header}
 .include {env.netlist}
 {levels}
 .option method=gear reltol=1e-4 rshunt=1e9
-Vdd vdd 0 {env.vdd}
-Vclock clock_source 0 {bench.pwl(bench.clock_points(env.vdd, 1.0, stop, bench.PERIOD_NS))}
-Rclock clock_source clk_ref 50
-Varm arm_source 0 {bench.pwl(bench.pulse_points(env.vdd, 1.5, 1.0))}
-Rarm arm_source arm 50
-Vtrigger trigger_source 0 {bench.pwl(bench.pulse_points(env.vdd, trigger, 1.0))}
-Rtrigger trigger_source trigger 50
-Vreset rst_n 0 {env.vdd}
-Vline_en line_en 0 {env.vdd}
-Vdll_reset dll_rst 0 0
-Vbus bus_source 0 0.35
-Rbus bus_source bus 50
-Xcontrol arm trigger rst_n clk_ref line_en {en} run clk_line hold {captured} vdd 0 strobe_control
-Xline clk_line dll_rst hold {" ".join(f"tap{k}" for k in range(17))} vctl vdd 0 dll
-Xstrobe {" ".join(f"tap{k}" for k in range(17))} run {en} {ng} {pg} vdd 0 strobe
-Xcells bus {ng} {pg} {cells} vdd 0 sca_array
-{bench.strobe_start(env.vdd, vctl)}
+{bench.strobe_fixture(env, vctl, stop, trigger)}
 .save {" ".join(f"v(ng{k})" for k in range(16))} {" ".join(f"v(captured{k})" for k in range(16))} v(run)
 .tran 5p {stop:.2f}n
 .control
@@ -60,8 +39,8 @@ wrdata gates {" ".join(f"v(ng{k})" for k in range(16))}
 """
 
 
-def newest_written(time, gates, vdd, after):
-    """Cell whose switch gate rose last, and the peak of every gate after each cell's last close."""
+def newest_written(time, gates, vdd):
+    """Cell whose switch gate rose last, and the last rise of every gate."""
     last_rise = []
     for values in gates:
         rises = [time[i] for i in range(len(values) - 1) if values[i] < vdd / 2 <= values[i + 1]]
@@ -92,7 +71,7 @@ def run_phase(env, levels, vctl, phase_ps):
     figures, cpu = bench.run_ngspice(phase_env, "phase", phase_deck(phase_env, levels, vctl, phase_ps))
     word = [measure.logic_level(figures[f"word{k}"], env.vdd) for k in range(16)]
     time, gates = measure.read_waves(folder / "gates")
-    newest, _ = newest_written(time, gates, env.vdd, 0)
+    newest, _ = newest_written(time, gates, env.vdd)
     refused = (newest + 1) % 16
     run_fall = figures["run_fall"]
     index = encode_newest(word)
@@ -131,6 +110,7 @@ def main(argv):
     bench.report("stray_gate_max_v", max(result["stray_gate_v"] for result in results))
     bench.report("cpu_s", cpu, 3)
     (env.folder / "sweep.txt").write_text(
+        f"# written by scripts/trigger_sweep.py at corner {env.corner}, schematic\n"
         "# phase_ps index newest stray_gate_v word\n" + "".join(
             f"{r['phase_ps']} {r['index']} {r['newest']} {r['stray_gate_v']:.4f} {r['word']}\n" for r in results))
     return 0

@@ -13,19 +13,19 @@ XCloop vctl vss cap_cmim w=32u l=32u  ; 1.5 pF, with the gates about 0.4 of the 
 * copy line current for the pump
 XMreplica replica vctl vss vss sg13_lv_nmos w=2.2u l=0.5u as=0.75p ad=0.75p ps=5.08u pd=5.08u  ; same device as a starving NMOS, about 50 uA at lock
 XMcascode vbp vdd replica vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; keeps the replica saturated when vbp falls at high current
-XMdiode vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-XMbranch vbn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+XMdiode vbp vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+XMbranch vbn vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 XMndiode vbn vbn vss vss sg13_lv_nmos w=2.2u l=0.5u as=0.75p ad=0.75p ps=5.08u pd=5.08u  ; both pump currents come from one mirror, so they match
 
 * source up current, switched at its source
 * Switching at the source keeps gate feedthrough off vctl, since the current device isolates it.
-XMupswitch xp upb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; under 0.1 V drop
-XMupsource vctl vbp xp vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u  ; mirrors the replica 1:1
+XMupswitch xp upb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; under 50 mV drop, so the source keeps headroom with vctl at 0.8 V at slow
+XMupsource vctl vbp xp vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=2.72p ad=2.72p ps=17.36u pd=17.36u  ; mirrors the replica 1:1
 
 * sink down current, switched at its source
 XMdnsource vctl vbn xn vss sg13_lv_nmos w=2.2u l=0.5u as=0.75p ad=0.75p ps=5.08u pd=5.08u  ; mirrors the replica 1:1
 XMdnswitch xn dn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; under 0.1 V drop
 * Match the up side's source-node capacitance, so both tail charges after a pulse are alike.
-XCtail xn vss cap_cmim w=3.2u l=3.2u  ; 15 fF, about the PMOS source's extra gate area, so the two tails cancel
+XCtail xn vss cap_cmim w=4.2u l=4.2u  ; 26 fF, about the PMOS source's extra gate area, so the two tails cancel
 
 .ends charge_pump

@@ -34,7 +34,7 @@ At full control voltage the slow line is 2.9 ns, inside the 3.2 ns budget, and a
 
 The dll bench (`scripts/dll_bench.py`) runs three decks at each corner and mismatch sample:
 
-1. The line, detector and pump from reset, 60 reference cycles, with each tap loaded by 23 fF of cparasitic for the three strobe_gate inputs and their wire. It prints lock_cycles, settle_error_ps, ripple_ps, overshoot_ps and the correction per cycle.
+1. The line, detector and pump from reset, 60 reference cycles, with each tap loaded by 20 fF of cparasitic for the three strobe_gate inputs and their wire. It prints lock_cycles, settle_error_ps, ripple_ps, overshoot_ps and the correction per cycle.
 2. From the settled control voltage, the line drives the real strobe gates and switches with run high, and strobe_control gates the clock. The 16 closing edges of the switch NMOS gates in one period give strobe_rms_ps, the rms distance from the best-fit 250 ps grid plus one offset. It also prints the boosted gate level.
 3. At the corners only, the line locks, the clock is gated for 8.2 us with hold high, and it restarts. The control-voltage change over the hold and the line-delay error on the eighth cycle after restart are printed.
 

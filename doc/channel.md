@@ -1,0 +1,31 @@
+# Channel records
+
+## How a record runs
+
+The linearity, pedestal, pulse and power benches are command benches (`scripts/channel_bench.py`). Each first finds the control voltage for one period of line delay on the line alone: the dll level with every tap loaded by 20 fF, the detector held, and the control voltage forced. It measures the delay of one edge through the line and closes in by regula falsi on the line's rate, the inverse of its delay, to within 2 ps. Then the whole channel (spice/channel.sp) starts from that voltage with the run latch cleared and runs:
+
+| Time | Event |
+|---|---|
+| 0 to 3 ns | rst_n low, the logic resets and raises line_en |
+| 1 ns | reference clock starts, through 50 ohm with 50 ps edges |
+| 14 ns | arm, after three closed-loop cycles |
+| 30 ns | trigger, after four turns |
+| 50 ns | the bench stops its reference clock |
+| trigger + 1.35 us | readout of the 16 codes, 2 ns a cell |
+
+The logic waits 4 counts after it sees run fall, gates the clock, raises conv_en, waits 112 counts (224 ns) for the comparator tail line to settle, and then starts the ramp and the Gray count on one edge. done rises when all 16 cells have latched, and line_en rises with it, so the line relocks while idle.
+
+The counter clock reaches only the logic, so the benches give it as an event source (d_source) at 500 MHz. As an analog source its 1300 edges in a conversion would force ten times as many analog time steps. Every other input comes through 50 ohm with 50 ps edges.
+
+The pulse bench takes a flat record at the span's bottom, then places a 300 ps (10 to 90 %) pulse with a 1.2 ns top so that each half-height point falls 90 ps after a sample (using the flat record's sampling instants and a nominal 70 ps follower delay), and measures the width of the corrected codes at half height on the 250 ps grid. The linearity bench takes a flat record at mid-span and a ramp through 0.76 V at the oldest sampling instant and 1.04 V at the newest, started 1 ns early.
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The channel's logic never raised line_en. | The operating point fell back to a transient one, and the counter clock's event source then gave no events. | Every node of a record deck carries 100 Gohm to ground, and the operating point converges. |
+| A linearity record was 2.5 LSB off on its oldest cell. | The input ramp began at the oldest instant, so the follower was still rounding its corner there. | The ramp begins 1 ns early. |
+| One mismatch sample of the pedestal bench found no operating point. | With 1 Tohm on every node the held cells and the strobe did not converge. | 100 Gohm, which moves a held cell by under 0.1 mV over a conversion. |
+| The strobe deck of the dll bench lost its control voltage and the line stalled. | Its operating point fell back to a transient one, which drops .ic; a start without an operating point (uic) leaves the PSP devices' inner charges at zero and pulled vctl down by 0.1 V at once. | 1 Gohm on every node of that 30 ns deck, and the clock gated for its first half nanosecond so the detector starts in reset. |
+| A record at 10 ps steps took 200,000 time points. | ngspice caps the step at the print step. | The record decks print at 1 ns and let the truncation error set the steps. |
+| d_cosim reports a time reversal now and then. | ngspice rejected an analog step after the logic had moved on. | The lines are counted and printed with the figures (cosim_time_reversals); the records so far show none. |

@@ -1,0 +1,52 @@
+# Strobe
+
+## Design
+
+Every cell has one strobe_gate. Its window is the AND of tap k, the inverse of tap k+4 and the cell's enable, so the window opens on the rising edge of tap k and closes on the rising edge of tap k+4, exactly 1 ns later. The closing edge is the sampling instant, taken where the switch NMOS gate falls through vdd/2. Cells 12 to 15 close on taps 0 to 3, which at lock stand one period after tap 16.
+
+The enable of cell k is a latch with run as its data, transparent while tap k-2 is low and holding while it is high. It therefore settles 500 ps before tap k opens the window and holds until 500 ps after tap k+4 has closed it, so a stop at any instant either lets the whole window through or none of it.
+
+The switch NMOS gate is driven from a bootstrapped node. While the window is closed, boost is precharged to vdd and ng is held at ground. When the window opens, pg (the NAND output, which is also the PMOS switch gate) falls, boost drives ng through a PMOS whose n-well sits on boost, and two gate delays later a 19 fF kick capacitor lifts boost and ng to 1.20 to 1.26 vdd. At the close, pg rises and turns the PMOS switch off, and one stage later the NMOS gate falls; the kick is released after ng is low, so the precharge device is already on when boost is pulled down.
+
+strobe_control holds the run latch (set by an arm pulse, cleared by a trigger pulse or rst_n), drives the run line to the 16 enable latches, gates the reference clock on its low phase with a latch and an AND, and holds the phase detector while the clock is gated. It delays run by about 1 ns and captures the 16 enable-latch outputs when the delayed run falls. The logic encodes that word: the newest cell is the one whose enable is high while the next cell's is low.
+
+| Port (strobe_gate) | Function |
+|---|---|
+| tap_open | tap k, opens the window |
+| tap_close | tap k+4, closes the window and sets the sampling instant |
+| tap_latch | tap k-2, clocks the enable latch |
+| run | data of the enable latch |
+| en | enable, also read by the capture latch in strobe_control |
+| ng, pg | switch gates, ng boosted while tracking |
+
+| Port (strobe_control) | Function |
+|---|---|
+| arm, trigger | rising edges set and clear run |
+| rst_n | clears run |
+| clk_ref, line_en | reference clock and the logic's gate enable |
+| en0 to en15 | enable-latch outputs |
+| run | run line to the enable latches and the logic |
+| clk_line | gated clock to the line and the logic |
+| hold | high while the clock is gated |
+| captured0 to captured15 | enable word captured 1 ns after the stop |
+
+Each tap drives three strobe_gate inputs (open, close, latch), and tap 16 drives those of a dummy strobe_gate, so every tap of the line carries the same load.
+
+## Boosted gate
+
+| Corner | ng while tracking | Gate to bulk |
+|---|---|---|
+| tt | 1.48 V (1.23 vdd) | 1.48 V |
+| slow | 1.36 V (1.26 vdd) | 1.36 V |
+| fast | 1.58 V (1.20 vdd) | 1.58 V, under the kit's 1.65 V |
+
+These come from a scratch bench of one strobe_gate driving a 4 um switch; the dll bench prints the level on the real 7 um switch as boost_max_v (1.44 V at tt and 85 C).
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| With a 10 fF kick capacitor ng reached only 1.01 V at tt. | The kick rose together with ng, so the charge shared with the switch gate took back more than the kick added. | The kick trails pg by two gate delays, and the capacitor was resized. |
+| With 30 fF ng reached 1.67 V at tt, over the gate-to-bulk limit at fast. | The capacitor was sized against the gate alone, without the n-well and drains on boost. | 19 fF, which gives 1.20 to 1.26 vdd. |
+| The enable latched on the cell's own tap could let a short pulse through the window when run fell just before tap k. | The latch output needs a latch delay to fall, while tap k reaches the window gate at once. | The enable is latched on tap k-2 (second review S4). |
+| The trigger index was captured from the taps, so the capture and the enable decided the same race apart. | Two latches with opposite roles see one edge. | The enable word itself is captured (second review S2). |
