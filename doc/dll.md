@@ -6,7 +6,7 @@ The gated 250 MHz reference enters a fixed two-inverter buffer whose output is t
 
 phase_detector compares tap0 (reference) with tap16 (feedback) through matched input buffers. While hold is high (clock gated, or dll_rst) both flops are cleared, and after hold falls the first reference edge is blanked, so the first comparison pairs reference edge 2 with feedback edge 1.
 
-charge_pump holds the loop capacitor (1.5 pF of cap_cmim, plus about 0.5 pF of starving gates). A replica of the starving NMOS, cascoded, sets the pump current through one PMOS mirror, which feeds both the up source and an NMOS diode for the down source, so the two currents come from the same reference and follow the line's current over the corners. The switches sit at the sources of the current devices, which keeps gate feedthrough off vctl. The charge that each source node gives up after a pulse is matched by a 15 fF capacitor on the NMOS side, the PMOS source's extra gate area. dll_rst pulls vctl to vdd, the minimum delay, so the loop can only approach one period from below.
+charge_pump holds the loop capacitor (1.5 pF of cap_cmim, plus about 0.5 pF of starving gates). A replica of the starving NMOS, cascoded, sets the pump current through one PMOS mirror (16 um by 0.5 um), which feeds both the up source and an NMOS diode for the down source, so the two currents come from the same reference and follow the line's current over the corners. The switches sit at the sources of the current devices, which keeps gate feedthrough off vctl. The charge that each source node gives up after a pulse is matched by a 26 fF capacitor on the NMOS side, about the PMOS source's extra gate area. dll_rst pulls vctl to vdd, the minimum delay, so the loop can only approach one period from below.
 
 | Port (dll level) | Function |
 |---|---|
@@ -49,3 +49,4 @@ The dll bench (`scripts/dll_bench.py`) runs three decks at each corner and misma
 | A steered pump with 1 um switches gave 2.4 fC per cycle of net up charge, a 33 ps offset. | The switches dropped 0.3 to 0.4 V and the dump follower could not hold the dump node. | Switching moved to the sources of the current devices. |
 | The source-switched pump was 26 % stronger down than up at slow, about 50 ps of offset. | The down source was a diode on vctl while the up source mirrored a replica whose drain fell into triode at high current. | Both currents now come from one mirror of a cascoded replica. |
 | Widening the up mirror to 24 um raised the offset to 65 ps. | The tail charge of the PMOS source node grew with its gate area. | Back to 8 um, with a 15 fF capacitor on the NMOS source node so both tail charges match. |
+| With 8 um and 15 fF the settled delay was 7 to 15 ps long at slow and 55 ps long at slow and 85 C, and 10 to 18 ps short at fast. | At slow and 85 C the loop locks at 0.78 V, where the up source and its 4 um switch run out of headroom on 1.08 V; at fast the tail charges no longer cancel. | 16 um mirror, 8 um up switch and 26 fF on the NMOS source node. Slow at -40 C now settles within 2 ps, but fast settles 12 to 34 ps short and slow at 85 C 28 ps long, so the lock row stays open (see the pending list). |
