@@ -42,27 +42,27 @@ First review
      - The unpaired last edge drives the pump to a rail while the clock is gated.
      - serious
      - The phase detector is held in reset while the clock is gated, and the first reference edge after release is blanked.
-     - ``dll`` hold case: 8.2 us gated, then restart, printing ``hold_vctl_change_mv`` and ``restart_delay_error_ps``.
+     - ``dll`` hold case: 8.2 us gated, then restart, printing ``hold_vctl_change_mv`` and ``restart_delay_error_ps`` (3.0 mV and 45 ps at tt and 85 C, an earlier pump). Most of the 3.0 mV is the 1 Tohm node shunt of the bench itself, so the 1 ps hold budget is not yet resolved (pending).
    * - R6 trigger index
      - The index was decided on another path than the stop, so about 40 % of trigger phases named the wrong cell at slow.
      - serious
      - strobe_control captures the 16 enable-latch outputs 1 ns after run falls; the logic encodes the leading edge of that word (see S2).
-     - Trigger sweep, ``make trigger-sweep`` (open: not yet run, stands in pending).
+     - Trigger sweep, ``make trigger-sweep`` at slow and fast (open, in pending); two phases at tt (0 and 130 ps) named the newest written cell (6 and 7).
    * - R7 stray window
      - A flop enable lets the first refused cell open for 20 to 40 ps.
      - serious
      - The enable is a latch (see S4 for the tap it is latched on).
-     - Trigger sweep, peak switch gate of the first refused cell (open).
+     - Trigger sweep, peak switch gate of the first refused cell: 0.5 mV at both tt phases (slow and fast open).
    * - R8 lock
      - Lock could not be declared against one period with a 4 ps static offset.
      - serious
      - Lock is measured against the settled delay, which must lie within 10 ps of one period; pump current is copied from the line's starving device.
-     - ``dll`` prints ``settle_error_ps`` and ``ripple_ps`` beside ``lock_cycles`` at three corners and both temperature ends.
+     - ``dll`` prints ``settle_error_ps`` and ``ripple_ps`` beside ``lock_cycles`` at three corners and both temperature ends. The settled delay is 12 to 34 ps off at fast, tt -40 C and slow 85 C, so the lock row is open.
    * - R9 leakage
      - With the bus at ground, held switches leak at fast and 85 C.
      - serious
      - While converting the follower is cut to a 40 uA holding sink and a clamp follower holds the bus near mid-span.
-     - ``buffer_dc`` prints the clamped bus with vin at 0 V; droop over an 8.2 us hold with vin out of the span is open.
+     - ``hold_droop`` at every corner, vin at 0 V and at vdd: at fast the bottom cell rises 4.7 mV and 7.5 mV over 8.2 us. The clamp holds only the low side, so the high case is open.
    * - R10 logic power
      - Clocking every capture register at 500 MHz costs about 5 mW.
      - serious
@@ -110,7 +110,7 @@ Second review
      - The capture latch and the enable latch of one cell decide the same race apart, so the index can name the newest cell as the oldest.
      - serious
      - The index is encoded from the enable-latch outputs themselves, captured about 1 ns after run falls.
-     - Logic bench checks the encoding; the trigger sweep on transistors is open.
+     - Logic bench checks the encoding; two trigger phases at tt on transistors named the newest cell; the sweep at slow and fast is open.
    * - S3 lighter bus
      - The last three cells close with fewer cells tracking, so the follower delay shrinks and they sample early.
      - moderate
@@ -120,4 +120,4 @@ Second review
      - A stop just before tap k leaves the enable high for a latch delay while tap k already opens the window.
      - serious
      - Cell k's enable is latched on tap k-2, so it settles 500 ps before the window opens and holds until after it closes.
-     - Trigger sweep (open).
+     - Trigger sweep: no stray window at the two tt phases (first refused gate 0.5 mV); slow and fast open.

@@ -22,18 +22,19 @@ Every figure below is from the schematic with junction areas and estimated wire 
 
 | Figure | Value | Limit | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Recorded pulse width error | 0.97 ps | at most 25 ps | tt | schematic | pulse, tt |
-| INL of a slow ramp after pedestal subtraction | 2.54 LSB | at most 3 LSB | tt | schematic | linearity, tt |
-| Converted cells | 16 | 16 | tt | schematic | linearity, tt |
+| Recorded pulse width error | 1.48 ps | at most 25 ps | tt | schematic | pulse, tt |
+| INL of a slow ramp after pedestal subtraction | 1.16 to 1.86 LSB | at most 3 LSB | all | schematic | linearity, all corners |
+| Converted cells | 16 | 16 | all | schematic | linearity, all corners |
 | Bandwidth, pin to cell | 1753 MHz | at least 800 MHz | slow, 85 C | schematic | bandwidth, slow |
-| Pedestal spread, mismatch samples | 1.12 to 2.26 mV | at most 6 mV | tt | schematic | pedestal, tt |
-| Strobe rms from the 250 ps grid | 3.4 ps | at most 12 ps | tt, 85 C | schematic | dll, tt |
+| Pedestal spread, mismatch samples | 1.09 to 2.25 mV | at most 6 mV | tt | schematic | pedestal, tt |
+| Strobe rms from the 250 ps grid | 1.7 to 10.2 ps | at most 12 ps | all, both temperatures | schematic | dll, all corners |
+| Lock from reset | 15 to 21 cycles where declared | at most 200 cycles | not met at fast, tt -40 C, slow 85 C | schematic | dll, all corners |
 | Slope ratio, 8-bit over 10-bit | 3.997 to 4.002 | 3.92 to 4.08 | all | schematic | ramp, all corners |
 | Stored-sample noise (.noise estimate) | 0.171 to 0.186 mV | at most 0.35 mV | all, 85 C | schematic | noise, all corners |
-| Average power, one record and one 8-bit conversion | 0.59 mW | at most 3.5 mW | tt | schematic | power, tt |
+| Average power, one record and one 8-bit conversion | 0.589 mW | at most 3.5 mW | tt | schematic | power, tt |
 | Logic bench | 0 failures in 1683 checks | 0 | | RTL | logic |
 
-The channel's record of the 300 ps-rise pulse at typical (run: pulse, tt) reads as a designer expects: the line starts from the searched lock voltage, the windows run for four turns, the trigger stops the record on cell 6, the conversion ends after 1.1 us, and the 16 codes read back in order from the oldest cell:
+The figures come from the sign-off run of this configuration; the lock row is not met and stands in `signoff/pending` with the rest of what is open. The channel's record of the 300 ps-rise pulse at typical (run: `signoff sim` of the pulse bench at tt, with an earlier pump, 0.97 ps width error) reads as a designer expects: the line starts from the searched lock voltage, the windows run for four turns, the trigger stops the record on cell 6, the conversion ends after 1.1 us, and the 16 codes read back in order from the oldest cell:
 
 ![Pulse record at typical](doc/pulse_tt.png)
 

@@ -36,23 +36,26 @@ presto-strobe records 16 samples of a 0.30 V input span on a 250 ps grid and con
 
 ## Specification rows
 
-The table is filled from the runs named; the rows that are not met, or not yet built, are also in `signoff/pending`.
+The rows below come from the sign-off run of this configuration (`signoff run signoff/presto_strobe.toml`), bench by bench; where a figure comes from an earlier `signoff sim` run of the same bench and corner, it says so. The rows that are not met, or not yet built, are also in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| pulse, width error | at most 25 ps | 0.97 ps | (tt only) | (tt only) | pulse |
-| linearity, INL after pedestal subtraction | at most 3 LSB | 2.54 LSB | see pending | see pending | linearity |
-| converted cells | 16 | 16 | see pending | see pending | linearity |
+| pulse, width error | at most 25 ps | 1.48 ps | (tt only) | (tt only) | pulse |
+| linearity, INL after pedestal subtraction | at most 3 LSB | 1.16 LSB | 1.86 LSB | 1.61 LSB | linearity |
+| converted cells | 16 | 16 | 16 | 16 | linearity |
 | bandwidth | at least 800 MHz | (slow only) | 2158 MHz at -40 C, 1753 MHz at 85 C | (slow only) | bandwidth |
-| pedestal spread, 5 mismatch samples | at most 6 mV | 1.12 to 2.26 mV (4 samples) | see pending | see pending | pedestal |
-| strobe rms from the grid | at most 12 ps | 3.4 ps at 85 C | see pending | see pending | dll |
-| lock from reset | at most 200 cycles | 13 to 20 | see pending | see pending | dll |
-| line ripple | at most 5 ps | 0.6 to 1.0 ps | see pending | see pending | dll |
+| pedestal spread, 5 mismatch samples | at most 6 mV | 1.09 to 2.25 mV | 0.81 to 2.38 mV (earlier runs, 8 of 10 slow and fast samples) | | pedestal |
+| strobe rms from the grid | at most 12 ps | 5.2 ps at -40 C, 2.4 ps at 85 C | 3.7 ps at -40 C, 1.7 ps at 85 C | 10.2 ps at -40 C, 4.8 ps at 85 C | dll |
+| strobe rms, 5 mismatch samples | at most 12 ps | 5.7 to 10.4 ps | | | dll |
+| lock from reset | at most 200 cycles | 18 at 85 C; none at -40 C (settles 16 ps short) | 20 at -40 C; none at 85 C (28 ps long) | none (15 and 34 ps short) | dll |
+| line ripple | at most 5 ps | 0.8 to 1.3 ps | 1.4 to 2.3 ps | 0.3 to 1.1 ps | dll |
 | slope ratio | 3.92 to 4.08 | 4.0015 | 4.0020 | 3.9973 | ramp |
 | stored-sample noise at 85 C | at most 0.35 mV | 0.178 mV | 0.171 mV | 0.186 mV | noise |
-| average power, one record and one 8-bit conversion | at most 3.5 mW | 0.586 mW | (tt only) | (tt only) | power |
+| average power, one record and one 8-bit conversion | at most 3.5 mW | 0.589 mW | (tt only) | (tt only) | power |
 | logic bench | 0 failures of at least 1000 checks | 0 of 1683 | | | logic |
 | logic reset | 0 unknown outputs | 0 | | | logic |
+
+The lock row is not met. A lock figure needs the settled line delay within 10 ps of one period, and the pump's static offset, which moves with the corner and temperature, leaves it 12 to 34 ps off at fast, at tt and -40 C and at slow and 85 C. Where the figure is given the loop locks in 15 to 21 cycles. The strobe rows still hold, because the offset only shifts the four cells that close on the next period's taps.
 
 The power row covers every transistor of the channel; the logic's own power comes from the flow, which is not built yet. While recording the channel draws 3.9 mW and while converting 0.43 mW at typical (power bench, recording_mw and converting_mw). A longer wait before the trigger moves the average toward the recording figure.
 
@@ -79,11 +82,11 @@ One ngspice thread a run, as ngspice and the scripts report it.
 
 | Bench | CPU at tt |
 |---|---|
-| pulse (lock search and two records) | 812 s |
-| linearity (lock search and two records) | 1100 s |
-| pedestal (lock search and one record, each sample) | 470 to 590 s |
-| power (lock search and one ten-turn record) | 807 s |
-| dll (lock from reset, strobe at lock, gated hold) | about 200 s, 300 s and 60 s |
+| pulse (lock search and two records) | 742 s |
+| linearity (lock search and two records) | 946 s (838 s at slow, 974 s at fast) |
+| pedestal (lock search and one record, each sample) | 503 to 541 s |
+| power (lock search and one ten-turn record) | 569 s |
+| dll (lock from reset, strobe at lock, gated hold) | 406 to 549 s in all, each corner and sample |
 | bandwidth, noise, ramp, comparator_op, buffer_dc, hold_droop | 5 to 40 s each |
 | logic | 3 s |
 
