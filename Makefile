@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/presto_strobe.toml
 VVP := build/rtl/conversion_control.vvp
 
-.PHONY: all rtl pulse test pytest signoff logic-bench trigger-sweep clean
+.PHONY: all rtl pulse test pytest signoff logic-bench op-benches trigger-sweep clean
 
 all: pulse
 
@@ -38,6 +38,14 @@ signoff:
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
+	done
+
+# Run the operating-point benches, which carry no row
+op-benches:
+	for bench in comparator_op buffer_dc hold_droop; do \
+	  for corner in tt slow fast; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	  done; \
 	done
 
 # Step the trigger across one tap interval at slow and fast

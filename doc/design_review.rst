@@ -42,7 +42,7 @@ First review
      - The unpaired last edge drives the pump to a rail while the clock is gated.
      - serious
      - The phase detector is held in reset while the clock is gated, and the first reference edge after release is blanked.
-     - ``dll`` hold case: 8.2 us gated, then restart, printing ``hold_vctl_change_mv`` and ``restart_delay_error_ps`` (3.0 mV and 45 ps at tt and 85 C, an earlier pump). Most of the 3.0 mV is the 1 Tohm node shunt of the bench itself, so the 1 ps hold budget is not yet resolved (pending).
+     - ``dll`` hold case: 8.2 us gated, then restart, printing ``hold_vctl_change_mv`` and ``restart_delay_error_ps`` The control voltage moves by 3 to 6 mV at tt and slow, partly the bench's own 1 Tohm node shunt, and by 68 mV at fast and 85 C, where the pump's off switches leak; that is about 1 ns of line delay against the 1 ps budget, so the hold stays open (pending). The restart figure pairs the wrong edges when the line restarts far off (4242 ps at slow and -40 C).
    * - R6 trigger index
      - The index was decided on another path than the stop, so about 40 % of trigger phases named the wrong cell at slow.
      - serious

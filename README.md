@@ -34,7 +34,7 @@ Every figure below is from the schematic with junction areas and estimated wire 
 | Average power, one record and one 8-bit conversion | 0.589 mW | at most 3.5 mW | tt | schematic | power, tt |
 | Logic bench | 0 failures in 1683 checks | 0 | | RTL | logic |
 
-The figures come from the sign-off run of this configuration; the lock row is not met and stands in `signoff/pending` with the rest of what is open. The channel's record of the 300 ps-rise pulse at typical (run: `signoff sim` of the pulse bench at tt, with an earlier pump, 0.97 ps width error) reads as a designer expects: the line starts from the searched lock voltage, the windows run for four turns, the trigger stops the record on cell 6, the conversion ends after 1.1 us, and the 16 codes read back in order from the oldest cell:
+The figures come from the sign-off run of this configuration; the lock row is not met and stands in `signoff/pending` with the rest of what is open. The channel's record of the 300 ps-rise pulse at typical (the pulse bench of the same sign-off run) reads as a designer expects: the line starts from the searched lock voltage, the windows run for four turns, the trigger stops the record on cell 6, the conversion ends after 1.1 us, and the 16 codes read back in order from the oldest cell:
 
 ![Pulse record at typical](doc/pulse_tt.png)
 
@@ -55,6 +55,7 @@ The project needs these on the machine:
 | `make` | Records the 300 ps-rise pulse at typical, prints its 16 codes and writes the plot `doc/pulse_tt.png`. |
 | `make test` | Builds the logic, runs the project's own tests with pytest, then `signoff run` on every configuration in `signoff/`. |
 | `make logic-bench` | Runs the self-checking bench of the conversion control in Icarus. |
+| `make op-benches` | Runs the operating-point benches (comparator_op, buffer_dc, hold_droop), which carry no row, at every corner. |
 | `make trigger-sweep` | Steps the trigger across one tap interval in 10 ps steps at slow and fast. |
 
 CI runs `.ci/run`, which installs what it uses and then calls `make test`.

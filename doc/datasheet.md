@@ -57,7 +57,7 @@ The rows below come from the sign-off run of this configuration (`signoff run si
 
 The lock row is not met. A lock figure needs the settled line delay within 10 ps of one period, and the pump's static offset, which moves with the corner and temperature, leaves it 12 to 34 ps off at fast, at tt and -40 C and at slow and 85 C. Where the figure is given the loop locks in 15 to 21 cycles. The strobe rows still hold, because the offset only shifts the four cells that close on the next period's taps.
 
-The power row covers every transistor of the channel; the logic's own power comes from the flow, which is not built yet. While recording the channel draws 3.9 mW and while converting 0.43 mW at typical (power bench, recording_mw and converting_mw). A longer wait before the trigger moves the average toward the recording figure.
+The power row covers every transistor of the channel; the logic's own power comes from the flow, which is not built yet. While recording the channel draws 3.92 mW and while converting 0.44 mW at typical (power bench, recording_mw and converting_mw). A longer wait before the trigger moves the average toward the recording figure.
 
 ## Figures behind the rows
 
@@ -68,13 +68,19 @@ The power row covers every transistor of the channel; the logic's own power come
 | switch overdrive at the top of the span | 0.45 V | 0.31 V at -40 C, 0.29 V at 85 C | 0.60 V | bandwidth |
 | switch on-resistance at the top | 153 ohm | 248 ohm at -40 C, 322 ohm at 85 C | 112 ohm | bandwidth |
 | follower gain (small signal) | 0.820 | 0.825 | 0.823 | bandwidth |
-| rise and fall lag from pin to bus, full-span pulse | 32 ps, 33 ps | | | pulse |
+| rise and fall lag from pin to bus, full-span pulse | 31.9 ps, 33.0 ps | | | pulse |
 | noise by source at 85 C: switch, follower, sink, filter, bias_gen | 0.165, 0.037, 0.036, 0.029, 0.017 mV | | | noise |
 | 8-bit ramp slope | 0.532 V/us | 0.470 V/us | 0.594 V/us | ramp |
 | held cell droop over 8.2 us with vin at 0 V, top and bottom cell | | | 0.0 mV, +4.7 mV | hold_droop |
 | held cell droop over 8.2 us with vin at 1.32 V, top and bottom cell | | | +0.03 mV, +7.5 mV | hold_droop |
 | conversion time, flat record at mid-span | 1095 ns | | | power |
-| boosted switch gate | 1.44 V at 85 C | | | dll |
+| boosted switch gate (7 um switch) | 1.44 V | 1.35 V | 1.52 to 1.53 V | dll |
+| control-voltage change over an 8.2 us gated hold | -2.8 mV at -40 C, 5.7 mV at 85 C | -3.4 mV at -40 C, -4.1 mV at 85 C | -3.5 mV at -40 C, 68 mV at 85 C | dll |
+| settled line delay from one period | -15.6 ps at -40 C, 3.0 ps at 85 C | 1.6 ps at -40 C, 28.2 ps at 85 C | -34.4 ps at -40 C, -14.6 ps at 85 C | dll |
+
+## Operating-point benches
+
+The comparator_op, buffer_dc and hold_droop benches carry no row, so the sign-off run does not run them; `make op-benches` runs them at every corner with `signoff sim`, and the figures above come from such runs.
 
 ## CPU time
 
@@ -90,4 +96,4 @@ One ngspice thread a run, as ngspice and the scripts report it.
 | bandwidth, noise, ramp, comparator_op, buffer_dc, hold_droop | 5 to 40 s each |
 | logic | 3 s |
 
-A whole-channel record costs about 6 to 9 CPU minutes, over the 6 minutes that the plan allows, because 1300 PSP devices are evaluated at every time point of the 50 ns record; the pulse and linearity benches take two records each. The whole of CI takes about an hour on 8 cores, over the 30 minutes that the plan aims at.
+A whole-channel record costs about 6 to 9 CPU minutes, over the 6 minutes that the plan allows, because 1300 PSP devices are evaluated at every time point of the 50 ns record; the pulse and linearity benches take two records each. The sign-off run took 33 minutes on 8 cores (32 of them in the spec check), just over the 30 minutes that the plan aims at.
