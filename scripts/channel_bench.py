@@ -20,12 +20,12 @@ POWER_TURNS = 10
 CONVERSION_NS = 1350.0
 ADDRESS_SLOT_NS = 2.0
 RAMP_LOW_V = 0.1
+RAMP_HIGH_V = 0.3
 RAMP_START_V = 0.76
 RAMP_STOP_V = 1.04
 PULSE_EDGE_NS = 0.3
 PULSE_TOP_NS = 1.2
 FOLLOWER_DELAY_NS = 0.07
-RAMP_HIGH_V = 0.3
 EDGE_NS = 0.05
 BENCH_INVERTER = """.subckt bench_inverter a y vdd vss
 XMn y a vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
