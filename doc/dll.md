@@ -18,7 +18,7 @@ charge_pump holds the loop capacitor (1.5 pF of cap_cmim, plus about 0.5 pF of s
 
 ## Line delay
 
-Per-stage rising delay from a four-stage line with 23 fF tap loads (run folder of a scratch bench, delay against a forced control voltage):
+Per-stage rising delay of a four-stage line with 23 fF tap loads and the control voltage forced, from a sizing deck that is not kept in the project:
 
 | vctl (V) | tt (ps) | slow (ps) | fast (ps) |
 |---|---|---|---|

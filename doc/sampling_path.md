@@ -25,7 +25,7 @@ sca_array holds 16 separate cells. Each is a 7 um / 0.13 um NMOS (two fingers, s
 
 ## Running the benches
 
-Each bench feeds vin from a 50 ohm source, stands in for bias_gen with a PMOS mirror fed by 10 uA, loads every cell with 5 fF of cparasitic for its comparator, and feeds the strobe gates from DC sources through 1 kohm (cells 0 to 3 tracking, the rest holding). You run them from the repository root, for example:
+Each bench feeds vin from a 50 ohm source, biases the buffer from bias_gen fed by 10 uA, loads every cell with 5 fF of cparasitic for its comparator, and feeds the strobe gates from DC sources through 1 kohm (cells 0 to 3 tracking, the rest holding). You run them from the repository root, for example:
 
     signoff sim CONFIG bandwidth --corner slow
 
@@ -41,7 +41,7 @@ The bandwidth is the -3 dB point of v(cell1)/v(vin), normalised to its value at 
 
 ## Results
 
-Schematic, estimated wire loads. Runs are in build/signoff/ under the folder given.
+Schematic, estimated wire loads. Each figure comes from `signoff sim` of the named bench at that corner, made while the block was designed, with a PMOS mirror standing in for bias_gen; the benches now use bias_gen itself, and the sign-off figures are in the datasheet.
 
 | Figure | slow -40 C | slow 85 C | tt -40 C | tt 85 C | fast -40 C | fast 85 C | Budget |
 |---|---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Schematic, estimated wire loads. Runs are in build/signoff/ under the folder giv
 | ron_top_ohm | 247 | 320 | 154 | 200 | 113 | 149 | at most 350 |
 | gain (small signal) | 0.825 | 0.818 | 0.819 | 0.818 | 0.823 | 0.823 | 0.85 to 0.95 |
 
-The slow rows ran in sample_slow_bw, tt in sample_tt and fast in sample_fast.
+These come from the bandwidth bench at each corner.
 
 | Figure at 85 C | slow | tt | fast | Budget |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ The slow rows ran in sample_slow_bw, tt in sample_tt and fast in sample_fast.
 | noise_sink_mv | 0.032 | 0.036 | 0.039 | |
 | noise_bias_mv | 0.037 | 0.038 | 0.038 | 0.05 |
 
-The noise runs are in sample_slow_noise, sample.sim.noise (tt) and sample_fast_noise. The rppd of the filter does make noise in .noise (about 21 uV at the cell).
+These come from the noise bench at each corner. The rppd of the filter does make noise in .noise (about 21 uV at the cell).
 
 | Figure | slow | tt | fast | Budget |
 |---|---|---|---|---|
@@ -80,7 +80,7 @@ The noise runs are in sample_slow_noise, sample.sim.noise (tt) and sample_fast_n
 | converting_mw | 0.087 | 0.096 | 0.107 | 0.1 at tt |
 | clamp_v (pin at 0 V, converting) | 0.213 | 0.368 | 0.522 | inside the stored span |
 
-The buffer_dc runs are in sample_slow, sample_tt_dc and sample_fast. The powers count the input_buffer supply only. The 10 uA into ibias comes from bias_gen and is not included.
+These come from the buffer_dc bench at each corner. The powers count the input_buffer supply only. The 10 uA into ibias comes from bias_gen and is not included.
 
 Every run took well under a CPU minute: bandwidth 6 to 12 s for both temperatures, noise 2 to 4 s, buffer_dc 8 to 12 s.
 
