@@ -97,9 +97,10 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ci", action="store_true", help="three phases at the corner signoff gives, as a bench")
     parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--step", type=int, default=STEP_PS, help="phase step in ps")
     arguments = parser.parse_args(argv[1:])
     env = bench.Environment()
-    phases = CI_PHASES_PS if arguments.ci else tuple(range(0, 250, STEP_PS))
+    phases = CI_PHASES_PS if arguments.ci else tuple(range(0, 250, arguments.step))
     try:
         results, cpu = sweep(env, phases, arguments.workers)
     except measure.MeasureError as error:
