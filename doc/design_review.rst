@@ -47,12 +47,12 @@ First review
      - The index was decided on another path than the stop, so about 40 % of trigger phases named the wrong cell at slow.
      - serious
      - strobe_control captures the 16 enable-latch outputs 1 ns after run falls; the logic encodes the leading edge of that word (see S2).
-     - Trigger sweep, ``make trigger-sweep`` at slow and fast (open, in pending); two phases at tt (0 and 130 ps) named the newest written cell (6 and 7).
+     - Trigger sweep, ``make trigger-sweep``, run with 20 ps steps: every fast phase and the tt phases named the newest written cell, but at slow the captured word was empty for trigger phases of 100 to 180 ps, so the index is undefined there (open, in pending).
    * - R7 stray window
      - A flop enable lets the first refused cell open for 20 to 40 ps.
      - serious
      - The enable is a latch (see S4 for the tap it is latched on).
-     - Trigger sweep, peak switch gate of the first refused cell: 0.5 mV at both tt phases (slow and fast open).
+     - Trigger sweep, peak switch gate of the first refused cell: under 0.6 mV at every phase run.
    * - R8 lock
      - Lock could not be declared against one period with a 4 ps static offset.
      - serious
@@ -110,7 +110,7 @@ Second review
      - The capture latch and the enable latch of one cell decide the same race apart, so the index can name the newest cell as the oldest.
      - serious
      - The index is encoded from the enable-latch outputs themselves, captured about 1 ns after run falls.
-     - Logic bench checks the encoding; two trigger phases at tt on transistors named the newest cell; the sweep at slow and fast is open.
+     - Logic bench checks the encoding; on transistors the sweep names the newest cell at fast and tt, and fails at slow for half the phases because the capture comes too late (open).
    * - S3 lighter bus
      - The last three cells close with fewer cells tracking, so the follower delay shrinks and they sample early.
      - moderate
@@ -120,4 +120,4 @@ Second review
      - A stop just before tap k leaves the enable high for a latch delay while tap k already opens the window.
      - serious
      - Cell k's enable is latched on tap k-2, so it settles 500 ps before the window opens and holds until after it closes.
-     - Trigger sweep: no stray window at the two tt phases (first refused gate 0.5 mV); slow and fast open.
+     - Trigger sweep: the first refused cell's gate stayed under 0.6 mV at every phase run at slow, tt and fast.

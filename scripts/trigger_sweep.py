@@ -69,12 +69,20 @@ def run_phase(env, levels, vctl, phase_ps):
     phase_env.__dict__.update(env.__dict__)
     phase_env.folder = folder
     figures, cpu = bench.run_ngspice(phase_env, "phase", phase_deck(phase_env, levels, vctl, phase_ps))
-    word = [measure.logic_level(figures[f"word{k}"], env.vdd) for k in range(16)]
+    return read_phase(folder, figures, env.vdd, phase_ps, cpu)
+
+
+def read_phase(folder, figures, vdd, phase_ps, cpu=0.0):
+    """Index, newest written cell and stray gate of one phase run; a word with no single leading edge is a miss."""
+    word = [measure.logic_level(figures[f"word{k}"], vdd) for k in range(16)]
     time, gates = measure.read_waves(folder / "gates")
-    newest, _ = newest_written(time, gates, env.vdd)
+    newest, _ = newest_written(time, gates, vdd)
     refused = (newest + 1) % 16
     run_fall = figures["run_fall"]
-    index = encode_newest(word)
+    try:
+        index = encode_newest(word)
+    except measure.MeasureError:
+        index = -1
     stray = stray_gate_v(time, gates[refused], run_fall)
     return {"phase_ps": phase_ps, "index": index, "newest": newest, "stray_gate_v": stray, "cpu_s": cpu,
             "word": "".join(map(str, word))}
@@ -98,13 +106,22 @@ def main(argv):
     parser.add_argument("--ci", action="store_true", help="three phases at the corner signoff gives, as a bench")
     parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--step", type=int, default=STEP_PS, help="phase step in ps")
+    parser.add_argument("--summarize", action="store_true", help="read the phase runs already in the folder")
     arguments = parser.parse_args(argv[1:])
     env = bench.Environment()
     phases = CI_PHASES_PS if arguments.ci else tuple(range(0, 250, arguments.step))
     try:
-        results, cpu = sweep(env, phases, arguments.workers)
+        if arguments.summarize:
+            results = [read_phase(folder, measure.read_figures((folder / "phase.log").read_text()), env.vdd,
+                                  int(folder.name.split("_")[1]))
+                       for folder in sorted(env.folder.glob("phase_*")) if (folder / "gates").is_file()]
+            cpu = 0.0
+        else:
+            results, cpu = sweep(env, phases, arguments.workers)
     except measure.MeasureError as error:
         raise SystemExit(f"trigger_sweep: {error}") from None
+    if not results:
+        raise SystemExit("trigger_sweep: no phase gave a result")
     errors = sum(1 for result in results if result["index"] != result["newest"])
     bench.report("index_errors", errors)
     bench.report("phases", len(results))
@@ -112,7 +129,7 @@ def main(argv):
     bench.report("cpu_s", cpu, 3)
     (env.folder / "sweep.txt").write_text(
         f"# written by scripts/trigger_sweep.py at corner {env.corner}, schematic\n"
-        "# phase_ps index newest stray_gate_v word\n" + "".join(
+        "# phase_ps index newest stray_gate_v word (index -1: the captured word has no single leading edge)\n" + "".join(
             f"{r['phase_ps']} {r['index']} {r['newest']} {r['stray_gate_v']:.4f} {r['word']}\n" for r in results))
     return 0
 

@@ -42,7 +42,10 @@ Each tap drives three strobe_gate inputs (open, close, latch), and tap 16 drives
 
 These come from a scratch bench of one strobe_gate driving a 4 um switch; the dll bench prints the level on the real 7 um switch as boost_max_v (1.44 V at tt and 85 C).
 
-## Design failures
+## Trigger sweep
+
+`make trigger-sweep` steps the trigger across one tap interval at slow and fast and writes `doc/trigger_sweep_slow.txt` and `doc/trigger_sweep_fast.txt` (index, newest written cell, peak gate of the first refused cell, captured word). The files in the project come from one run with 20 ps steps, not the target's 10 ps. At fast all 12 phases run named the newest written cell. At slow the first 10 phases were run (200 to 240 ps were not, because that version of the sweep stopped at its first miss): phases 0 to 80 ps named the newest cell, and at 100 to 180 ps the captured word was all zeros, so the index is undefined. No phase at either corner let a refused cell's switch gate rise above 0.6 mV, so no stray window was seen.
+
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -50,3 +53,4 @@ These come from a scratch bench of one strobe_gate driving a 4 um switch; the dl
 | With 30 fF ng reached 1.67 V at tt, over the gate-to-bulk limit at fast. | The capacitor was sized against the gate alone, without the n-well and drains on boost. | 19 fF, which gives 1.20 to 1.26 vdd. |
 | The enable latched on the cell's own tap could let a short pulse through the window when run fell just before tap k. | The latch output needs a latch delay to fall, while tap k reaches the window gate at once. | The enable is latched on tap k-2 (second review S4). |
 | The trigger index was captured from the taps, so the capture and the enable decided the same race apart. | Two latches with opposite roles see one edge. | The enable word itself is captured (second review S2). |
+| At slow, for half the trigger phases, the captured enable word was all zeros. | The capture delay of five long-L inverters grows at slow until the newest enable has been released before the capture latches close. | Not fixed yet: the delay must stay under 1.75 ns at slow and above the enable latches' settling at fast (pending). |
