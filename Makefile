@@ -1,22 +1,29 @@
 # presto-strobe
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/presto_strobe.toml
-VVP := build/rtl/conversion_control.vvp
+VVP := build/rtl/conversion_control_cosim.vvp
 
-.PHONY: all rtl pulse test pytest signoff logic-bench op-benches trigger-sweep clean
+.PHONY: all rtl layout pulse test pytest signoff logic-bench op-benches trigger-sweep crossed-corners clean
 
 all: pulse
 
-# Compile the conversion control for d_cosim
+# Compile the conversion control for d_cosim, inside the benches' logging wrapper
 rtl: $(VVP)
 
-$(VVP): rtl/conversion_control.sv
+$(VVP): rtl/conversion_control.sv bench/logic/conversion_control_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $^
+
+# Draw the sampling cell array with the kit's PCells
+layout: build/layout/sca_array.gds
+
+build/layout/sca_array.gds: layout/sca_array.py
+	$(PYTHON_EXE) layout/sca_array.py
 
 # Record the 300 ps pulse at typical, print its codes and plot it
-pulse: rtl
+pulse: rtl layout
 	signoff sim $(CONFIG) pulse --corner tt
 	$(PYTHON) scripts/plot_pulse.py build/signoff/presto_strobe.sim.pulse/spec/pulse/tt doc/pulse_tt.png
 
@@ -29,7 +36,7 @@ build/rtl/conversion_control_tb.vvp: rtl/conversion_control.sv bench/logic/conve
 	iverilog -g2012 -o $@ $^
 
 # Run the project's own tests, then sign-off
-test: rtl pytest signoff
+test: rtl layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

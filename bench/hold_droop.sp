@@ -2,7 +2,8 @@ held-sample droop
 
 * shunt every node with 1 Tohm because the held cells float at DC
 .option method=gear reltol=1e-4 rshunt=1e12 itl1=500
-.param pin=0
+* pin -1 puts the pin at mid-span, 0 at 0 V and 1 at vdd
+.param pin=-1
 
 * power channel
 Vsupply vdd 0 {vdd}
@@ -11,8 +12,8 @@ Vsupply vdd 0 {vdd}
 Iref vdd iref 10u
 Xbias iref ibias icmp iramp vdd 0 bias_gen
 
-* drive pin out of the span through 50 ohm
-Vpin signal 0 {pin}
+* drive pin through 50 ohm
+Vpin signal 0 {pin < 0 ? 0.9 : pin * vdd}
 Rsource signal vin 50
 
 * convert, so the follower holds and the clamp is on
@@ -73,31 +74,71 @@ XCcomparator13 cell13 0 cparasitic c=5f
 XCcomparator14 cell14 0 cparasitic c=5f
 XCcomparator15 cell15 0 cparasitic c=5f
 
-* store the span's top in cell 0 and its bottom in cell 1
-.ic v(cell0)=0.60 v(cell1)=0.17
+* store values across the span, bottom in cell 0
+.ic v(cell0)=0.15 v(cell1)=0.17 v(cell2)=0.19 v(cell3)=0.21 v(cell4)=0.23 v(cell5)=0.25 v(cell6)=0.27 v(cell7)=0.29
+.ic v(cell8)=0.31 v(cell9)=0.33 v(cell10)=0.35 v(cell11)=0.37 v(cell12)=0.39 v(cell13)=0.41 v(cell14)=0.43 v(cell15)=0.45
 
-.save v(cell0) v(cell1) v(bus)
+.save v(cell0) v(cell1) v(cell2) v(cell3) v(cell4) v(cell5) v(cell6) v(cell7) v(cell8) v(cell9) v(cell10) v(cell11) v(cell12) v(cell13) v(cell14) v(cell15) v(bus)
 .control
-foreach level 0 1.32
+* hold for the longest ten-bit conversion with the pin at mid-span, at 0 V and at vdd
+let cells = 16
+let change = vector(48)
+let run = 0
+foreach level -1 0 1
 alterparam pin=$level
 reset
 tran 20n 8.2u
-meas tran top_start find v(cell0) at=0.1u
-meas tran top_end find v(cell0) at=8.2u
-meas tran bottom_start find v(cell1) at=0.1u
-meas tran bottom_end find v(cell1) at=8.2u
 meas tran bus_end find v(bus) at=8.2u
-let droop_top_mv = 1000 * (top_end - top_start)
-let droop_bottom_mv = 1000 * (bottom_end - bottom_start)
-if $level = 0
-echo "droop_top_low_mv = $&droop_top_mv"
-echo "droop_bottom_low_mv = $&droop_bottom_mv"
-echo "bus_low_v = $&bus_end"
-else
-echo "droop_top_high_mv = $&droop_top_mv"
-echo "droop_bottom_high_mv = $&droop_bottom_mv"
-echo "bus_high_v = $&bus_end"
+let bus_v = bus_end
+let index = 0
+foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+meas tran held_start find v(cell$cell) at=0.1u
+meas tran held_end find v(cell$cell) at=8.2u
+let change[run * cells + index] = held_end - held_start
+let index = index + 1
 end
+if run = 0
+echo "bus_mid_v = $&bus_v"
 end
+if run = 1
+echo "bus_low_v = $&bus_v"
+end
+if run = 2
+echo "bus_high_v = $&bus_v"
+end
+let run = run + 1
+end
+
+* compare every held cell with its own change at mid-span
+let worst_low = 0
+let worst_high = 0
+let worst_mid = 0
+let index = 0
+while index < cells
+let low = abs(change[cells + index] - change[index])
+let high = abs(change[2 * cells + index] - change[index])
+let mid = abs(change[index])
+if low > worst_low
+let worst_low = low
+end
+if high > worst_high
+let worst_high = high
+end
+if mid > worst_mid
+let worst_mid = mid
+end
+let index = index + 1
+end
+let extra_low_mv = 1000 * worst_low
+let extra_high_mv = 1000 * worst_high
+let change_mid_mv = 1000 * worst_mid
+let extra_mv = extra_low_mv
+if extra_high_mv > extra_mv
+let extra_mv = extra_high_mv
+end
+echo "extra_low_mv = $&extra_low_mv"
+echo "extra_high_mv = $&extra_high_mv"
+echo "change_mid_mv = $&change_mid_mv"
+echo "extra_mv = $&extra_mv"
 .endc
 .end

@@ -3,7 +3,8 @@
 
 module conversion_control #(
     parameter int STOP_CYCLES = 4,
-    parameter int SETTLE_CYCLES = 112
+    parameter int SETTLE_CYCLES = 112,
+    parameter int RELOCK_CYCLES = 40
 ) (
     input  logic        clk_cnt,
     input  logic        rst_n,
@@ -34,6 +35,11 @@ module conversion_control #(
     logic [15:0] latched;
     logic [1:0]  turns;
     logic        turns_full;
+    logic [7:0]  line_cycles;
+    logic        line_idle_n;
+    logic        relocked;
+    logic [1:0]  relocked_sync;
+    logic        converted;
 
     // Synchronise run
     always_ff @(posedge clk_cnt or negedge rst_n)
@@ -52,6 +58,7 @@ module conversion_control #(
             ramp_rst   <= 1'b1;
             done       <= 1'b0;
             valid      <= 1'b0;
+            converted  <= 1'b0;
         end else begin
             case (state)
                 IDLE: if (run_sync[1]) begin
@@ -63,7 +70,7 @@ module conversion_control #(
                 RECORD: if (!run_sync[1]) begin
                     state      <= STOP;
                     wait_count <= '0;
-                    valid      <= turns_full;
+                    valid      <= turns_full && (relocked_sync[1] || !converted);
                 end
                 // Wait for the last window to close before the clock is gated
                 STOP: begin
@@ -87,9 +94,10 @@ module conversion_control #(
                 COUNT: begin
                     count <= count + 1'b1;
                     if (&latched || &count) begin
-                        state    <= IDLE;
-                        done     <= 1'b1;
-                        line_en  <= 1'b1;
+                        state     <= IDLE;
+                        done      <= 1'b1;
+                        converted <= 1'b1;
+                        line_en   <= 1'b1;
                         conv_en  <= 1'b0;
                         ramp_rst <= 1'b1;
                     end
@@ -124,6 +132,22 @@ module conversion_control #(
         else if (run && !turns_full) turns <= turns + 1'b1;
 
     assign turns_full = &turns;
+
+    // Count reference cycles since the line was let run again
+    // After a conversion the held control voltage has drifted, so a record is valid only once
+    // the line has relocked and then run the four turns that its 16 cells span. After reset the
+    // line locks from dll_rst, which the user times.
+    assign line_idle_n = rst_n && line_en;
+
+    always_ff @(posedge clk_line or negedge line_idle_n)
+        if (!line_idle_n)   line_cycles <= '0;
+        else if (!relocked) line_cycles <= line_cycles + 1'b1;
+
+    assign relocked = line_cycles == 8'(RELOCK_CYCLES + 4);
+
+    always_ff @(posedge clk_cnt or negedge rst_n)
+        if (!rst_n) relocked_sync <= 2'b00;
+        else        relocked_sync <= {relocked_sync[0], relocked};
 
     // Encode the newest cell
     always_comb begin

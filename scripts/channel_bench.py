@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -10,6 +11,9 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/dll.sp", "spice/strobe.sp", "spice/channel.sp"]
+LOGIC = ROOT / "build/rtl/conversion_control_cosim.vvp"
+# The logic's output reaches its analog node through d_cosim's 10 ps and the bridge's 50 ps edge
+LOGIC_LAG_NS = 0.1
 PERIOD_NS = 4.0
 COUNT_PERIOD_NS = 2.0
 SPAN_BOTTOM = 0.75
@@ -33,6 +37,15 @@ XMp y a vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends"""
 # Three strobe_gate inputs and their wire stand in for the strobe on every tap
 TAP_LOAD_FF = 20
+CONTROL_OUTPUTS = ("line_en", "conv_en", "ramp_rst")
+# Cells are read 5 ns after the trigger, after the last window has closed and before conv_en rises
+HELD_READ_NS = 5.0
+PLACEMENT_LEVELS = (0.76, 0.90, 1.04)
+# Cells whose instant lies 850 ps or more after the step, where the follower has settled to 0.1 LSB
+SETTLED_POSITION = 11
+EARLY_TRIGGER_NS = 2.0
+HELD_LOCK_CYCLES = 2
+HELD_TURNS = 2
 
 
 def progress(message):
@@ -57,14 +70,17 @@ class Environment:
 
 
 def level_text():
-    """Read the level files, pointing d_cosim at the compiled logic."""
-    vvp = ROOT / "build/rtl/conversion_control.vvp"
-    if not vvp.is_file():
-        raise SystemExit(f"channel_bench: {vvp} is missing; run make rtl")
-    parts = []
-    for name in LEVELS:
-        parts.append((ROOT / name).read_text().replace("$ROOT", str(ROOT)))
-    return "\n".join(parts)
+    return "\n".join((ROOT / name).read_text() for name in LEVELS)
+
+
+def link_logic(folder):
+    """Link the compiled logic into a run folder under the lowercase name that channel.sp gives d_cosim."""
+    if not LOGIC.is_file():
+        raise SystemExit(f"channel_bench: {LOGIC} is missing; run make rtl")
+    link = Path(folder) / "logic.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(LOGIC)
 
 
 def run_ngspice(env, name, deck, measures_may_fail=False):
@@ -72,29 +88,30 @@ def run_ngspice(env, name, deck, measures_may_fail=False):
     deck_path = env.folder / f"{name}.sp"
     log_path = env.folder / f"{name}.log"
     deck_path.write_text(deck)
-    started = _child_cpu_seconds()
+    # Take the CPU time of this child alone, since records may run side by side
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=env.folder,
-                                stdout=log, stderr=subprocess.STDOUT, check=False)
+        child = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=env.folder,
+                                 stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
     text = log_path.read_text()
-    cpu = _child_cpu_seconds() - started
+    cpu = usage.ru_utime + usage.ru_stime
     interrupted = "simulation interrupted" in text.lower() and "condition met: stop" not in text
-    if result.returncode != 0 or interrupted or _error_lines(text, measures_may_fail):
+    if child.returncode != 0 or interrupted or _error_lines(text, measures_may_fail):
         raise SystemExit(f"channel_bench: ngspice failed on {deck_path}; see {log_path}")
     figures = measure.read_figures(text)
     figures["cosim_time_reversals"] = sum(1 for line in text.lower().splitlines() if "time reversal" in line)
     return figures, cpu
 
 
-def _child_cpu_seconds():
-    usage = os.times()
-    return usage.children_user + usage.children_system
-
-
 def _error_lines(text, measures_may_fail):
     """Error lines of an ngspice log; a search may expect its measures to fail."""
     errors = []
     for line in text.lower().splitlines():
+        # d_cosim only warns when it cannot run the logic, and the record then runs without it
+        if "mismatched xspice/co-simulator" in line or "unable to open" in line or "cannot open" in line:
+            errors.append(line)
+            continue
         if not (line.startswith("error") or "fatal" in line):
             continue
         # d_cosim reports a time reversal when ngspice rejects a step after the logic has moved on.
@@ -152,9 +169,9 @@ Vline_en line_en 0 {pwl([(0, 0), (0.5, 0), (0.5 + EDGE_NS, env.vdd)])}
 Vdll_reset dll_rst 0 0
 Vbus bus_source 0 0.35
 Rbus bus_source bus 50
-Xcontrol arm trigger rst_n clk_ref line_en {en} run clk_line hold {captured} vdd 0 strobe_control
+Xcontrol arm trigger rst_n clk_ref line_en {en} run clk_line hold {captured} stop_late vdd 0 strobe_control
 Xline clk_line dll_rst hold {taps} vctl vdd 0 dll
-Xstrobe {taps} run {en} {ng} {pg} vdd 0 strobe
+Xstrobe {taps} run {en} {ng} {pg} vctl stop_late vdd 0 strobe
 Xcells bus {ng} {pg} {cells} vdd 0 sca_array
 {strobe_start(env.vdd, vctl)}"""
 
@@ -288,14 +305,27 @@ def count_clock_file(folder, stop_ns):
 
 
 class Timing:
-    """Instants of one record, in ns."""
+    """Instants of one record, in ns. A record that is not converted ends once the cells have been read."""
 
-    def __init__(self, turns):
-        self.arm = 2.0 + LOCK_CYCLES * PERIOD_NS
-        self.trigger = self.arm + turns * PERIOD_NS
-        self.clock_stop = self.trigger + 5 * PERIOD_NS
+    def __init__(self, turns, trigger_after_arm_ns=None, convert=True, lock_cycles=LOCK_CYCLES):
+        self.convert = convert
+        self.arm = 2.0 + lock_cycles * PERIOD_NS
+        self.trigger = self.arm + (turns * PERIOD_NS if trigger_after_arm_ns is None else trigger_after_arm_ns)
+        self.held = self.trigger + HELD_READ_NS
         self.read = self.trigger + CONVERSION_NS
-        self.stop = self.read + measure.CELLS * ADDRESS_SLOT_NS + 2.0
+        if convert:
+            self.clock_stop = self.trigger + 5 * PERIOD_NS
+            self.stop = self.read + measure.CELLS * ADDRESS_SLOT_NS + 2.0
+        else:
+            self.clock_stop = self.stop = self.held + 1.0
+
+    def logic_checks(self):
+        """Instants at which the control outputs are compared with the logic's log: converting, then idle."""
+        return [self.trigger + 150.0, self.read - 1.0]
+
+    def slot(self, cell):
+        """Middle of a cell's readout slot."""
+        return self.read + cell * ADDRESS_SLOT_NS + ADDRESS_SLOT_NS / 2
 
 
 def record_deck(env, levels, vctl, vin_points, timing, range10=0):
@@ -307,13 +337,18 @@ def record_deck(env, levels, vctl, vin_points, timing, range10=0):
     outputs = " ".join(f"rd_code{k}" for k in range(11, -1, -1)) + " " + " ".join(f"trig_cell{k}" for k in range(3, -1, -1))
     addresses = "\n".join(f"Vaddress{bit} rd_addr{bit} 0 {pwl(address_points(vdd, bit, timing.read))}" for bit in range(4))
     loads = "\n".join(f"XCload_{name} {name} 0 cparasitic c=10f" for name in outputs.split() + ["valid", "done"])
-    measures = readout_measures("rec", timing.read)
-    measures += [f"meas tran s{k} when v(xchannel.ng{k})={vdd / 2} fall=last" for k in range(measure.CELLS)]
-    measures += [f"meas tran ramp_low when v(xchannel.ramp)={RAMP_LOW_V} rise=1",
-                 f"meas tran ramp_high when v(xchannel.ramp)={RAMP_HIGH_V} rise=1",
-                 f"meas tran t_done when v(done)={vdd / 2} rise=1"]
+    measures = [f"meas tran s{k} when v(xchannel.ng{k})={vdd / 2} fall=last" for k in range(measure.CELLS)]
+    measures += [f"meas tran held{k} find v(xchannel.cell{k}) at={timing.held:.3f}n" for k in range(measure.CELLS)]
+    if timing.convert:
+        measures += readout_measures("rec", timing.read)
+        for index, at in enumerate(timing.logic_checks()):
+            measures += [f"meas tran check{index}_{name} find v(xchannel.{name}) at={at:.3f}n" for name in CONTROL_OUTPUTS]
+        measures += [f"meas tran ramp_low when v(xchannel.ramp)={RAMP_LOW_V} rise=1",
+                     f"meas tran ramp_high when v(xchannel.ramp)={RAMP_HIGH_V} rise=1",
+                     f"meas tran t_done when v(done)={vdd / 2} rise=1"]
     saves = " ".join(f"v({name})" for name in outputs.split() + ["valid", "done", "vin", "xchannel.bus", "xchannel.ramp"])
-    saves += " " + " ".join(f"v(xchannel.ng{k})" for k in range(measure.CELLS)) + " i(vdd)"
+    saves += " " + " ".join(f"v(xchannel.ng{k}) v(xchannel.cell{k})" for k in range(measure.CELLS)) + " i(vdd)"
+    saves += " " + " ".join(f"v(xchannel.{name})" for name in CONTROL_OUTPUTS)
     clock_file = count_clock_file(env.folder, timing.stop)
     return f"""* channel record
 .include {env.header}
@@ -370,11 +405,13 @@ class Record:
         if missing:
             raise SystemExit(f"channel_bench: measures missing: {', '.join(missing)}")
         self.instants_ns = [figures[f"s{k}"] * 1e9 for k in range(measure.CELLS)]
+        self.held = held_voltages(figures)
         self.done_ns = figures["t_done"] * 1e9
         self.ramp_v_per_us = (RAMP_HIGH_V - RAMP_LOW_V) / ((figures["ramp_high"] - figures["ramp_low"]) * 1e6)
         self.time, (self.vin, self.bus, self.supply) = measure.read_waves(env.folder / "waves")
         if not self.done:
             raise SystemExit("channel_bench: the conversion had not ended at readout")
+        check_logic(env, figures, timing, self)
 
     def ordered_instants(self):
         return measure.unroll(self.instants_ns, self.trigger_cell)
@@ -383,8 +420,55 @@ class Record:
         return self.ramp_v_per_us * COUNT_PERIOD_NS
 
 
-def run_record(env, levels, vctl, name, vin_points, turns=RECORD_TURNS, range10=0):
-    timing = Timing(turns)
+def check_logic(env, figures, timing, record):
+    """Fail the bench when an output read at its analog node differs from what the logic drove."""
+    log = measure.read_logic_log(env.folder / "logic_outputs.txt")
+    misses = []
+
+    def compare(name, seen, at_ns):
+        driven = measure.logic_value(log, name, (at_ns - LOGIC_LAG_NS) * 1e-9)
+        if seen != driven:
+            misses.append(f"{name} read {seen} at {at_ns:.1f} ns, the logic drove {driven}")
+
+    for cell in range(measure.CELLS):
+        compare("rd_code", record.codes[cell], timing.slot(cell))
+    compare("trig_cell", record.trigger_cell, timing.read)
+    compare("valid", record.valid, timing.read)
+    compare("done", record.done, timing.read)
+    for index, at in enumerate(timing.logic_checks()):
+        for name in CONTROL_OUTPUTS:
+            key = f"check{index}_{name}"
+            if key not in figures:
+                raise SystemExit(f"channel_bench: measure {key} missing")
+            compare(name, measure.logic_level(figures[key], env.vdd), at)
+    if misses:
+        raise SystemExit("channel_bench: logic outputs lost between the logic and ngspice: " + "; ".join(misses))
+
+
+def held_voltages(figures):
+    missing = [f"held{k}" for k in range(measure.CELLS) if f"held{k}" not in figures]
+    if missing:
+        raise SystemExit(f"channel_bench: measures missing: {', '.join(missing)}")
+    return [figures[f"held{k}"] for k in range(measure.CELLS)]
+
+
+def held_timing():
+    """A short record read at the cells: two cycles from the locked start and the two turns that its samples span."""
+    return Timing(HELD_TURNS, convert=False, lock_cycles=HELD_LOCK_CYCLES)
+
+
+def run_held(env, levels, vctl, name, vin_points):
+    """A record that is stopped and read at the cells, without conversion: held voltages and gate instants."""
+    figures, cpu = run_ngspice(env, name, record_deck(env, levels, vctl, vin_points, held_timing()))
+    missing = [f"s{k}" for k in range(measure.CELLS) if f"s{k}" not in figures]
+    if missing:
+        raise SystemExit(f"channel_bench: measures missing: {', '.join(missing)}")
+    progress(f"{name} record held at the cells, {cpu:.0f} s of CPU")
+    return held_voltages(figures), [figures[f"s{k}"] * 1e9 for k in range(measure.CELLS)], cpu
+
+
+def run_record(env, levels, vctl, name, vin_points, turns=RECORD_TURNS, range10=0, trigger_after_arm_ns=None):
+    timing = Timing(turns, trigger_after_arm_ns)
     figures, cpu = run_ngspice(env, name, record_deck(env, levels, vctl, vin_points, timing, range10))
     record = Record(env, figures, timing)
     report(f"{name}_cosim_time_reversals", figures["cosim_time_reversals"])
@@ -482,7 +566,89 @@ def bench_power(env, levels, vctl):
     return cpu
 
 
-BENCHES = {"pulse": bench_pulse, "linearity": bench_linearity, "pedestal": bench_pedestal, "power": bench_power}
+def vin_step(at_ns, low, high, edge_ns=0.1):
+    return [(0.0, low), (at_ns - edge_ns / 2, low), (at_ns + edge_ns / 2, high)]
+
+
+def run_folder(env, name):
+    """An environment whose runs go to a folder of their own, so records can run side by side."""
+    folder = env.folder / name
+    folder.mkdir(exist_ok=True)
+    link_logic(folder)
+    sub = Environment.__new__(Environment)
+    sub.__dict__.update(env.__dict__)
+    sub.folder = folder
+    return sub
+
+
+def gate_order(instants):
+    return sorted(range(measure.CELLS), key=lambda cell: instants[cell])
+
+
+def bench_placement(env, levels, vctl):
+    """Codes of the top cells beside bottom cells, and every cell's sampling instant at the pin."""
+    bottom, middle, top = PLACEMENT_LEVELS
+
+    # Find the sampling instants from a short record at mid-span
+    held = {}
+    held["middle"], instants, cpu = run_held(run_folder(env, "middle"), levels, vctl, "middle", vin_flat(middle))
+    order = gate_order(instants)
+    ordered = sorted(instants)
+    shift = Timing(RECORD_TURNS).trigger - held_timing().trigger
+    step = (ordered[7] + ordered[8]) / 2 + shift - FOLLOWER_DELAY_NS
+    ramp_start, ramp_stop = ordered[0] - FOLLOWER_DELAY_NS, ordered[-1] - FOLLOWER_DELAY_NS
+
+    # Run the flat top and the half-bottom, half-top records, and the rest of the short ones, side by side
+    jobs = {"top": lambda folder: run_record(folder, levels, vctl, "top", vin_flat(top)),
+            "mixed": lambda folder: run_record(folder, levels, vctl, "mixed", vin_step(step, bottom, top)),
+            "bottom": lambda folder: run_held(folder, levels, vctl, "bottom", vin_flat(bottom)),
+            "ramp": lambda folder: run_held(folder, levels, vctl, "ramp", vin_ramp(ramp_start, ramp_stop))}
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {name: pool.submit(job, run_folder(env, name)) for name, job in jobs.items()}
+        results = {name: future.result() for name, future in futures.items()}
+    flat, flat_cpu = results["top"]
+    mixed, mixed_cpu = results["mixed"]
+    cpu += flat_cpu + mixed_cpu
+    for name in ("bottom", "ramp"):
+        held[name], instants, held_cpu = results[name]
+        cpu += held_cpu
+        if gate_order(instants) != order:
+            raise SystemExit(f"channel_bench: the {name} record closed its cells in another order")
+    if gate_order(flat.instants_ns) != order or measure.unroll(list(range(measure.CELLS)), flat.trigger_cell) != order:
+        raise SystemExit("channel_bench: the top record's order differs from the short records'")
+    if mixed.trigger_cell != flat.trigger_cell:
+        raise SystemExit("channel_bench: the two converted records stopped on different cells")
+
+    # Compare the settled top cells with the flat record at the top
+    report("top_shift_lsb", measure.code_shift(mixed.codes, flat.codes, flat.trigger_cell, SETTLED_POSITION))
+    report("top_shift_all_lsb", measure.code_shift(mixed.codes, flat.codes, flat.trigger_cell, measure.CELLS // 2))
+
+    # Take each cell's instant at the pin through its transfer at three levels
+    held["top"] = flat.held
+    unrolled = {name: measure.unroll(values, flat.trigger_cell) for name, values in held.items()}
+    pin = measure.pin_instants_ns(PLACEMENT_LEVELS, [unrolled["bottom"], unrolled["middle"], unrolled["top"]],
+                                  unrolled["ramp"], (ramp_start, RAMP_START_V), (ramp_stop, RAMP_STOP_V))
+    residuals = measure.grid_residuals_ps(pin)
+    progress("instants at the pin from the grid, oldest first (ps): " + " ".join(f"{r:.1f}" for r in residuals))
+    report("instants_rms_ps", measure.grid_error_ps(pin))
+    report("last_cells_ps", sum(residuals[-3:]) / 3 - sum(residuals[:-3]) / (measure.CELLS - 3))
+    report("gate_rms_ps", measure.grid_error_ps(ordered))
+    return cpu
+
+
+def bench_early_trigger(env, levels, vctl):
+    """A trigger 2 ns after arm: the record converts and reads out, and is flagged."""
+    record, cpu = run_record(env, levels, vctl, "early", vin_flat((SPAN_BOTTOM + SPAN_TOP) / 2),
+                             trigger_after_arm_ns=EARLY_TRIGGER_NS)
+    report("valid", record.valid)
+    report("done", record.done)
+    report("converted_cells", measure.converted_cells(record.codes))
+    report("trigger_cell", record.trigger_cell)
+    return cpu
+
+
+BENCHES = {"pulse": bench_pulse, "linearity": bench_linearity, "pedestal": bench_pedestal, "power": bench_power,
+           "placement": bench_placement, "early_trigger": bench_early_trigger}
 
 
 def main(argv):
@@ -491,6 +657,7 @@ def main(argv):
     bench = argv[1]
     env = Environment()
     levels = level_text()
+    link_logic(env.folder)
     progress(f"{bench} at {env.corner}: finding the locked control voltage")
     vctl, cpu = find_lock_voltage(env, levels)
     progress(f"locked control voltage {vctl:.4f} V after {cpu:.0f} s of CPU")

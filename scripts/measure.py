@@ -208,7 +208,121 @@ def average_power_mw(time, current, vdd, start, stop):
 
 def grid_error_ps(instants_ns, spacing_ps=GRID_PS):
     """Rms distance of instants, in record order, from the best-fit grid of the given spacing plus one offset."""
+    return rms_spread(grid_residuals_ps(instants_ns, spacing_ps))
+
+
+LOGIC_FIELDS = (("line_en", 1), ("conv_en", 1), ("ramp_rst", 1), ("rd_code", 12),
+                ("trig_cell", 4), ("valid", 1), ("done", 1))
+
+
+def read_logic_log(path):
+    """Read the logic's own log of its outputs: one line a change, time in ps, then each output in binary.
+
+    Returns (time in s, {output: value}) in time order; a value holding x or z is None."""
+    path = str(path)
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise MeasureError(f"{path} is empty: the logic did not run")
+    entries = []
+    for number, fields in enumerate(lines, 1):
+        if len(fields) != len(LOGIC_FIELDS) + 1 or not fields[0].isdigit():
+            raise MeasureError(f"{path}:{number}: not a log line")
+        values = {}
+        for (name, width), text in zip(LOGIC_FIELDS, fields[1:]):
+            if len(text) != width or set(text) - set("01xzXZ"):
+                raise MeasureError(f"{path}:{number}: {name} reads {text!r}")
+            values[name] = int(text, 2) if set(text) <= set("01") else None
+        time = int(fields[0]) * 1e-12
+        if entries and time < entries[-1][0]:
+            raise MeasureError(f"{path}:{number}: time goes backwards")
+        entries.append((time, values))
+    return entries
+
+
+def logic_value(log, name, time):
+    """The value that the logic drove on an output at a time, from its own log."""
+    held = None
+    for entry_time, values in log:
+        if entry_time > time:
+            break
+        held = values[name]
+    if held is None:
+        raise MeasureError(f"the logic drove no defined {name} at {time * 1e9:.3f} ns")
+    return held
+
+
+def quadratic_through(points):
+    """Coefficients (a, b, c) of a*x**2 + b*x + c through three points (x, y)."""
+    if len(points) != 3:
+        raise MeasureError(f"a quadratic needs three points, got {len(points)}")
+    (x0, y0), (x1, y1), (x2, y2) = points
+    if len({x0, x1, x2}) != 3:
+        raise MeasureError("a quadratic needs three distinct levels")
+    d01 = (y1 - y0) / (x1 - x0)
+    d12 = (y2 - y1) / (x2 - x1)
+    a = (d12 - d01) / (x2 - x0)
+    b = d01 - a * (x0 + x1)
+    c = y0 - a * x0 ** 2 - b * x0
+    return a, b, c
+
+
+def invert_transfer(coefficients, held, low, high, steps=60):
+    """Pin level that a cell's transfer (a quadratic, rising over [low, high]) maps to a held voltage."""
+    a, b, c = coefficients
+
+    def transfer(x):
+        return a * x * x + b * x + c
+
+    if not transfer(low) < transfer(high):
+        raise MeasureError("the cell's transfer does not rise over the span")
+    if not transfer(low) <= held <= transfer(high):
+        raise MeasureError(f"held voltage {held:.4f} V lies outside the cell's calibrated span")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if transfer(middle) < held:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def pin_instants_ns(flat_levels, flat_held, ramp_held, ramp_start, ramp_stop, margin=0.05):
+    """Each cell's sampling instant at the pin, from its held voltage on a linear ramp.
+
+    flat_levels holds three pin levels and flat_held the 16 held voltages at each; ramp_start and
+    ramp_stop are (time in ns, pin level) of the ramp. A cell's transfer through the three flat
+    records is inverted to find the pin level it held, and the ramp turns that level into time."""
+    if len(flat_levels) != 3 or len(flat_held) != 3:
+        raise MeasureError("the instants need flat records at three levels")
+    (t0, v0), (t1, v1) = ramp_start, ramp_stop
+    if t1 <= t0 or v1 == v0:
+        raise MeasureError("the ramp must move with time")
+    low, high = min(flat_levels) - margin, max(flat_levels) + margin
+    instants = []
+    for cell, held in enumerate(ramp_held):
+        coefficients = quadratic_through([(level, record[cell]) for level, record in zip(flat_levels, flat_held)])
+        level = invert_transfer(coefficients, held, low, high)
+        instants.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return instants
+
+
+def code_shift(mixed, flat, trigger_cell, first):
+    """Largest code difference between two records' cells, from the first given position in record order on."""
+    ordered_mixed = unroll(mixed, trigger_cell)
+    ordered_flat = unroll(flat, trigger_cell)
+    if not 0 <= first < CELLS:
+        raise MeasureError(f"position {first} out of range")
+    return max(abs(a - b) for a, b in zip(ordered_mixed[first:], ordered_flat[first:]))
+
+
+def grid_residuals_ps(instants_ns, spacing_ps=GRID_PS):
+    """Distance of each instant, in record order, from the best-fit grid of the given spacing plus one offset."""
     if len(instants_ns) < 2:
         raise MeasureError("a grid needs at least two instants")
     residuals = [instant * 1e3 - index * spacing_ps for index, instant in enumerate(instants_ns)]
-    return rms_spread(residuals)
+    mean = sum(residuals) / len(residuals)
+    return [residual - mean for residual in residuals]

@@ -11,10 +11,14 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP_PS = 10
-CI_PHASES_PS = (0, 90, 170)
-LOCK_CYCLES = 3
+# The phases at which an inverter-chain capture read an empty word at slow
+CI_PHASES_PS = (100, 120, 140, 160, 180)
+LOCK_CYCLES = 2
 TRIGGER_BASE_NS = 2.0 + (LOCK_CYCLES + 2) * bench.PERIOD_NS
-STOP_AFTER_NS = 8.0
+STOP_AFTER_NS = 5.0
+ENABLES = " ".join(f"v(en{k})" for k in range(16))
+# Cells whose enable latch was transparent when run fell: the eight after the newest
+TRANSPARENT_CELLS = 8
 
 
 def phase_deck(env, levels, vctl, phase_ps):
@@ -27,13 +31,15 @@ def phase_deck(env, levels, vctl, phase_ps):
 {levels}
 .option method=gear reltol=1e-4 rshunt=1e9
 {bench.strobe_fixture(env, vctl, stop, trigger)}
-.save {" ".join(f"v(ng{k})" for k in range(16))} {" ".join(f"v(captured{k})" for k in range(16))} v(run)
-.tran 5p {stop:.2f}n
+.save {" ".join(f"v(ng{k})" for k in range(16))} {" ".join(f"v(captured{k})" for k in range(16))} {ENABLES} v(run) v(xcontrol.capture)
+.tran 50p {stop:.2f}n
 .control
 run
 {measures}
 meas tran run_fall when v(run)={env.vdd / 2} fall=1
+meas tran capture_fall when v(xcontrol.capture)={env.vdd / 2} fall=1
 wrdata gates {" ".join(f"v(ng{k})" for k in range(16))}
+wrdata enables {ENABLES}
 .endc
 .end
 """
@@ -62,6 +68,16 @@ def encode_newest(word):
     return leading[0]
 
 
+def capture_margins_ps(time, enables, vdd, run_fall, capture, newest):
+    """Time from the last transparent enable falling to the capture, and from the capture to the newest enable's release."""
+    def fall_after(values):
+        return measure.first_crossing(time, values, vdd / 2, rising=False, after=run_fall - 0.05e-9)
+
+    settled = max(fall_after(enables[(newest + offset) % 16]) for offset in range(1, TRANSPARENT_CELLS + 1))
+    released = fall_after(enables[newest])
+    return (capture - settled) * 1e12, (released - capture) * 1e12
+
+
 def run_phase(env, levels, vctl, phase_ps):
     folder = env.folder / f"phase_{phase_ps:03d}"
     folder.mkdir(exist_ok=True)
@@ -84,8 +100,12 @@ def read_phase(folder, figures, vdd, phase_ps, cpu=0.0):
     except measure.MeasureError:
         index = -1
     stray = stray_gate_v(time, gates[refused], run_fall)
+    if "capture_fall" not in figures:
+        raise measure.MeasureError(f"phase {phase_ps} ps: the capture never closed")
+    enable_time, enables = measure.read_waves(folder / "enables")
+    before, after = capture_margins_ps(enable_time, enables, vdd, run_fall, figures["capture_fall"], newest)
     return {"phase_ps": phase_ps, "index": index, "newest": newest, "stray_gate_v": stray, "cpu_s": cpu,
-            "word": "".join(map(str, word))}
+            "word": "".join(map(str, word)), "margin_before_ps": before, "margin_after_ps": after}
 
 
 def sweep(env, phases, workers):
@@ -97,13 +117,14 @@ def sweep(env, phases, workers):
     for result in results:
         bench.progress(f"{env.corner} phase {result['phase_ps']:3d} ps: index {result['index']:2d}, "
                        f"newest written {result['newest']:2d}, first refused gate {result['stray_gate_v']:.3f} V, "
-                       f"word {result['word']}")
+                       f"capture {result['margin_before_ps']:.0f} ps after the last transparent enable and "
+                       f"{result['margin_after_ps']:.0f} ps before the newest release, word {result['word']}")
     return results, cpu + sum(result["cpu_s"] for result in results)
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--ci", action="store_true", help="three phases at the corner signoff gives, as a bench")
+    parser.add_argument("--ci", action="store_true", help="the phases that once failed, at the corner signoff gives, as a bench")
     parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--step", type=int, default=STEP_PS, help="phase step in ps")
     parser.add_argument("--summarize", action="store_true", help="read the phase runs already in the folder")
@@ -126,11 +147,15 @@ def main(argv):
     bench.report("index_errors", errors)
     bench.report("phases", len(results))
     bench.report("stray_gate_max_v", max(result["stray_gate_v"] for result in results))
+    bench.report("margin_before_min_ps", min(result["margin_before_ps"] for result in results))
+    bench.report("margin_after_min_ps", min(result["margin_after_ps"] for result in results))
     bench.report("cpu_s", cpu, 3)
     (env.folder / "sweep.txt").write_text(
         f"# written by scripts/trigger_sweep.py at corner {env.corner}, schematic\n"
-        "# phase_ps index newest stray_gate_v word (index -1: the captured word has no single leading edge)\n" + "".join(
-            f"{r['phase_ps']} {r['index']} {r['newest']} {r['stray_gate_v']:.4f} {r['word']}\n" for r in results))
+        "# phase_ps index newest stray_gate_v margin_before_ps margin_after_ps word"
+        " (index -1: the captured word has no single leading edge)\n" + "".join(
+            f"{r['phase_ps']} {r['index']} {r['newest']} {r['stray_gate_v']:.4f} {r['margin_before_ps']:.0f} "
+            f"{r['margin_after_ps']:.0f} {r['word']}\n" for r in results))
     return 0
 
 

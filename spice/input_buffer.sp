@@ -4,6 +4,8 @@
 * buffer conversion flag
 XMconv_n recording conv vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; drives 0.5 pF of switch gates in about 1 ns
 XMconv_p recording conv vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMdrain_off_n converting recording vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; drives 0.3 pF of drain switch gate in about 0.5 ns
+XMdrain_off_p converting recording vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * mirror reference
 XMdiode ibias ibias diode_source vss sg13_lv_nmos w=4.2u l=0.5u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u   ; 1/143 of the sink by width, and the narrow-width shift brings the current ratio near 200
@@ -13,8 +15,11 @@ XMdiode_switch diode_source vdd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p 
 XRfilter ibias sink_gate vss rppd w=0.5u l=100u b=0   ; about 50 kohm, with 4 pF plus about 3 pF of sink gates the corner is near 0.4 MHz
 XCfilter sink_gate vss cap_cmim w=52u l=52u   ; 4 pF so the filtered kT/C stays near 30 uV at the sink gate
 
-* follower
-XMfollower vdd vin bus vss sg13_lv_nmos w=240u l=0.13u ng=24 as=45.6p ad=48.6p ps=249.1u pd=269.7u   ; 2 mA with Vgs 0.58 to 0.62 V at slow, -40 C, gm about 30 mS
+* follower, its drain cut while converting
+* With the drain open, a pin driven above the span while converting cannot lift the bus under
+* the held switches, so the clamp alone sets the bus.
+XMdrain_switch follower_drain converting vdd vdd sg13_lv_pmos w=160u l=0.13u ng=16 as=30.4p ad=32.4p ps=166.1u pd=180.5u   ; about 20 ohm, 40 mV at 2 mA at slow
+XMfollower follower_drain vin bus vss sg13_lv_nmos w=240u l=0.13u ng=24 as=45.6p ad=48.6p ps=249.1u pd=269.7u   ; 2 mA with Vgs 0.58 to 0.62 V at slow, -40 C, gm about 30 mS
 
 * sink while recording
 XMsink bus sink_gate sink_source vss sg13_lv_nmos w=600u l=0.5u ng=60 as=117p ad=114p ps=643.4u pd=622.8u   ; 2 mA, Vdsat about 0.12 V at slow, -40 C, drain adds about 0.25 pF to the bus

@@ -61,7 +61,4 @@ XMn_dummy_right bus vss dummy_right vss sg13_lv_nmos w=7u l=0.13u ng=2 as=2.38p 
 XMp_dummy_right bus vdd dummy_right vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCs_dummy_right dummy_right vss cap_cmim w=10u l=10u
 
-* load bus wire
-XCw_bus bus vss cparasitic c=60f   ; about 300 um along 18 cells
-
 .ends sca_array

@@ -1,5 +1,5 @@
 * strobe gates
-.subckt strobe tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 run en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 ng0 ng1 ng2 ng3 ng4 ng5 ng6 ng7 ng8 ng9 ng10 ng11 ng12 ng13 ng14 ng15 pg0 pg1 pg2 pg3 pg4 pg5 pg6 pg7 pg8 pg9 pg10 pg11 pg12 pg13 pg14 pg15 vdd vss
+.subckt strobe tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 run en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 ng0 ng1 ng2 ng3 ng4 ng5 ng6 ng7 ng8 ng9 ng10 ng11 ng12 ng13 ng14 ng15 pg0 pg1 pg2 pg3 pg4 pg5 pg6 pg7 pg8 pg9 pg10 pg11 pg12 pg13 pg14 pg15 vctl stop_late vdd vss
 
 * open on tap k, close on tap k+4, latch enable on tap k-2
 Xgate0 tap0 tap4 tap14 run en0 ng0 pg0 vdd vss strobe_gate
@@ -21,6 +21,20 @@ Xgate15 tap15 tap3 tap13 run en15 ng15 pg15 vdd vss strobe_gate
 
 * load tap16 like every other tap
 Xdummy tap16 tap16 tap16 vss en_dummy ng_dummy pg_dummy vdd vss strobe_gate
+
+* delay the stop by three locked stages for the capture
+* The stop enters as a rising edge, the edge that the line locks, and each stage is loaded as a tap is.
+XMstopn stop_early run vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMstopp stop_early run vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xstop1 stop_early stop1 vctl vdd vss delay_stage
+Xstop2 stop1 stop2 vctl vdd vss delay_stage
+Xstop3 stop2 stop_late vctl vdd vss delay_stage
+Xstop1_load stop1 stop1 stop1 vss en_stop1 ng_stop1 pg_stop1 vdd vss strobe_gate
+Xstop2_load stop2 stop2 stop2 vss en_stop2 ng_stop2 pg_stop2 vdd vss strobe_gate
+Xstop3_load stop_late stop_late stop_late vss en_stop3 ng_stop3 pg_stop3 vdd vss strobe_gate
+XCwstop1 stop1 vss cparasitic c=8f
+XCwstop2 stop2 vss cparasitic c=8f
+XCwstop3 stop_late vss cparasitic c=8f
 
 * estimate tap and run wiring
 XCwtap0 tap0 vss cparasitic c=8f

@@ -1,5 +1,5 @@
 * strobe control
-.subckt strobe_control arm trigger rst_n clk_ref line_en en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 run clk_line hold captured0 captured1 captured2 captured3 captured4 captured5 captured6 captured7 captured8 captured9 captured10 captured11 captured12 captured13 captured14 captured15 vdd vss
+.subckt strobe_control arm trigger rst_n clk_ref line_en en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 run clk_line hold captured0 captured1 captured2 captured3 captured4 captured5 captured6 captured7 captured8 captured9 captured10 captured11 captured12 captured13 captured14 captured15 stop_late vdd vss
 
 * make arm and trigger edges into pulses
 XMarmd1n arm_d1 arm vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -42,25 +42,11 @@ XMrb2n run run_b1 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u p
 XMrb2p run run_b1 vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XCwrun run vss cparasitic c=40f
 
-* delay run by about 1 ns for the capture
-* The enable word is read once every latch has settled and before the newest enable is released 1.75 ns after the stop.
-XMcd1n cap_d1 run vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; long L for about 170 ps a stage
-XMcd1p cap_d1 run vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCcd1 cap_d1 vss cparasitic c=10f
-XMcd2n cap_d2 cap_d1 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMcd2p cap_d2 cap_d1 vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCcd2 cap_d2 vss cparasitic c=10f
-XMcd3n cap_d3 cap_d2 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMcd3p cap_d3 cap_d2 vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCcd3 cap_d3 vss cparasitic c=10f
-XMcd4n cap_d4 cap_d3 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMcd4p cap_d4 cap_d3 vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCcd4 cap_d4 vss cparasitic c=10f
-XMcd5n cap_d5 cap_d4 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMcd5p cap_d5 cap_d4 vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCcd5 cap_d5 vss cparasitic c=10f
-XMcgn capture cap_d5 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 16 latch clocks
-XMcgp capture cap_d5 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* time the capture from the line
+* stop_late rises three locked stage delays after run falls, so the enable word is read once
+* every transparent enable has settled and before the newest enable is released, at any corner.
+XMcgn capture stop_late vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 16 latch clocks
+XMcgp capture stop_late vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMcgbn capture_b capture vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMcgbp capture_b capture vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCwcapture_b capture_b vss cparasitic c=30f

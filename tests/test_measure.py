@@ -216,3 +216,131 @@ def test_grid_error_of_perfect_and_shifted_grid():
     bent = list(grid)
     bent[5] += 0.016
     assert measure.grid_error_ps(bent) == pytest.approx(16 * (15 / 16) ** 0.5 / 4, rel=1e-6)
+
+
+def write_logic_log(path, rows):
+    path.write_text("".join(f"{time_ps} " + " ".join(fields) + "\n" for time_ps, fields in rows))
+    return path
+
+
+IDLE = ["1", "0", "1", "000000000000", "0000", "0", "0"]
+
+
+def test_logic_log_gives_the_value_held_at_a_time(tmp_path):
+    converting = ["0", "1", "0", "000000000000", "0110", "1", "0"]
+    readout = ["1", "0", "1", "000010010110", "0110", "1", "1"]
+    log = measure.read_logic_log(write_logic_log(tmp_path / "log.txt",
+                                                 [(0, IDLE), (40000, converting), (1500000, readout)]))
+    assert measure.logic_value(log, "conv_en", 39.9e-9) == 0
+    assert measure.logic_value(log, "conv_en", 40.0e-9) == 1
+    assert measure.logic_value(log, "trig_cell", 100e-9) == 6
+    assert measure.logic_value(log, "rd_code", 1.6e-6) == 0b000010010110
+    assert measure.logic_value(log, "done", 1.6e-6) == 1
+
+
+def test_logic_log_refuses_unknown_values(tmp_path):
+    unknown = ["x", "0", "1", "xxxxxxxxxxxx", "xxxx", "x", "x"]
+    log = measure.read_logic_log(write_logic_log(tmp_path / "log.txt", [(0, unknown), (5000, IDLE)]))
+    with pytest.raises(measure.MeasureError):
+        measure.logic_value(log, "rd_code", 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.logic_value(log, "line_en", -1e-9)
+    assert measure.logic_value(log, "line_en", 6e-9) == 1
+
+
+@pytest.mark.parametrize("text", ["", "100 1 0 1 000 0000 0 0\n", "abc 1 0 1 000000000000 0000 0 0\n",
+                                  "100 1 0 1 000000000000 0000 0\n", "100 1 0 2 000000000000 0000 0 0\n"])
+def test_garbled_logic_log_fails(tmp_path, text):
+    path = tmp_path / "log.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_logic_log(path)
+
+
+def test_missing_logic_log_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_logic_log(tmp_path / "absent.txt")
+
+
+def test_logic_log_going_backwards_fails(tmp_path):
+    path = write_logic_log(tmp_path / "log.txt", [(5000, IDLE), (4000, IDLE)])
+    with pytest.raises(measure.MeasureError):
+        measure.read_logic_log(path)
+
+
+def test_quadratic_through_known_points():
+    a, b, c = measure.quadratic_through([(0.0, 1.0), (1.0, 3.0), (2.0, 9.0)])
+    assert (a, b, c) == pytest.approx((2.0, 0.0, 1.0))
+    with pytest.raises(measure.MeasureError):
+        measure.quadratic_through([(0.0, 1.0), (0.0, 2.0), (1.0, 3.0)])
+    with pytest.raises(measure.MeasureError):
+        measure.quadratic_through([(0.0, 1.0), (1.0, 2.0)])
+
+
+def follower(level, cell):
+    """A cell's held voltage: gain 0.82, a bow and an offset of its own."""
+    return 0.82 * (level - 0.55) - 0.15 * (level - 0.9) ** 2 + 0.002 * cell
+
+
+def test_pin_instants_recover_known_instants():
+    truth = [2.0 + 0.25 * k + (0.012 if k >= 13 else 0.0) for k in range(16)]
+    ramp_start, ramp_stop = (2.0, 0.76), (5.75, 1.04)
+    slope = (ramp_stop[1] - ramp_start[1]) / (ramp_stop[0] - ramp_start[0])
+    levels = [0.77, 0.90, 1.03]
+    flat = [[follower(level, k) for k in range(16)] for level in levels]
+    ramp = [follower(ramp_start[1] + slope * (t - ramp_start[0]), k) for k, t in enumerate(truth)]
+    instants = measure.pin_instants_ns(levels, flat, ramp, ramp_start, ramp_stop)
+    assert instants == pytest.approx(truth, abs=1e-4)
+    # The last three cells sample 12 ps late, which the grid error shows
+    assert measure.grid_error_ps(instants) == pytest.approx(measure.grid_error_ps(truth), abs=0.05)
+    assert measure.grid_error_ps(instants) > 4.0
+
+
+def test_pin_instants_follow_the_ramp_direction():
+    levels = [0.77, 0.90, 1.03]
+    flat = [[follower(level, k) for k in range(16)] for level in levels]
+    ramp = [follower(0.9, k) for k in range(16)]
+    rising = measure.pin_instants_ns(levels, flat, ramp, (0.0, 0.8), (1.0, 1.0))
+    falling = measure.pin_instants_ns(levels, flat, ramp, (0.0, 1.0), (1.0, 0.8))
+    assert rising[0] == pytest.approx(0.5, abs=1e-4)
+    assert falling[0] == pytest.approx(0.5, abs=1e-4)
+    early = measure.pin_instants_ns(levels, flat, [follower(0.85, k) for k in range(16)], (0.0, 0.8), (1.0, 1.0))
+    late = measure.pin_instants_ns(levels, flat, [follower(0.85, k) for k in range(16)], (0.0, 1.0), (1.0, 0.8))
+    assert early[0] == pytest.approx(0.25, abs=1e-4)
+    assert late[0] == pytest.approx(0.75, abs=1e-4)
+
+
+def test_pin_instants_refuse_a_held_voltage_off_the_span():
+    levels = [0.77, 0.90, 1.03]
+    flat = [[follower(level, k) for k in range(16)] for level in levels]
+    with pytest.raises(measure.MeasureError):
+        measure.pin_instants_ns(levels, flat, [follower(1.3, k) for k in range(16)], (0.0, 0.8), (1.0, 1.0))
+    with pytest.raises(measure.MeasureError):
+        measure.pin_instants_ns(levels[:2], flat[:2], [follower(0.9, k) for k in range(16)], (0.0, 0.8), (1.0, 1.0))
+    inverted = [[-value for value in record] for record in flat]
+    with pytest.raises(measure.MeasureError):
+        measure.pin_instants_ns(levels, inverted, [-follower(0.9, k) for k in range(16)], (0.0, 0.8), (1.0, 1.0))
+
+
+def test_code_shift_takes_the_worst_of_the_later_cells():
+    flat = [200 + cell for cell in range(16)]
+    mixed = list(flat)
+    mixed[3] = flat[3] - 9
+    mixed[12] = flat[12] + 2
+    # Trigger cell 7, so record order starts at cell 8 and cell 3 is position 11, cell 12 position 4
+    assert measure.code_shift(mixed, flat, 7, 8) == 9
+    assert measure.code_shift(flat, mixed, 7, 8) == 9
+    assert measure.code_shift(mixed, flat, 7, 12) == 0
+    assert measure.code_shift(mixed, flat, 7, 4) == 9
+    with pytest.raises(measure.MeasureError):
+        measure.code_shift(mixed, flat, 7, 16)
+
+
+def test_grid_residuals_name_the_late_cell():
+    instants = [1.0 + 0.25 * k for k in range(16)]
+    instants[15] += 0.016
+    residuals = measure.grid_residuals_ps(instants)
+    assert residuals[15] == pytest.approx(15.0)
+    assert residuals[0] == pytest.approx(-1.0)
+    assert sum(residuals) == pytest.approx(0.0, abs=1e-9)
+    assert measure.grid_error_ps(instants) == pytest.approx((15.0 ** 2 + 15 * 1.0) ** 0.5 / 4)

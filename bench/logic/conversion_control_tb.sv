@@ -6,6 +6,7 @@ module conversion_control_tb;
     localparam int COUNT_HALF = 1000;
     localparam int LINE_HALF = 2000;
     localparam int RECORDS = 80;
+    localparam int RELOCK_CYCLES = 40;
 
     logic        clk_cnt = 0;
     logic        rst_n = 0;
@@ -40,6 +41,13 @@ module conversion_control_tb;
     always @(posedge clk_line)
         if (run && !arm) turns_seen++;
 
+    // Count line cycles since the line was let run after a conversion
+    int line_cycles_seen = 0;
+    bit converted_once = 0;
+    always @(posedge clk_line) line_cycles_seen++;
+    always @(negedge line_en) line_cycles_seen = 0;
+    always @(posedge done) converted_once = 1;
+
     task automatic check(input string what, input int got, input int want, input int alternative = -1);
         checked++;
         if (got != want && got != alternative) begin
@@ -63,13 +71,15 @@ module conversion_control_tb;
     endfunction
 
     // Run one record and its conversion against the reference
-    task automatic record(input int turns, input int first, input int length);
+    task automatic record(input int idle, input int turns, input int first, input int length, input bit read_back = 1);
         int want_code [16];
         int crossing [16];
         int want_valid;
+        int other_valid;
         int newest;
         int last;
 
+        repeat (idle) @(posedge clk_line);
         @(negedge clk_line);
         arm = 1;
         #(500);
@@ -79,7 +89,10 @@ module conversion_control_tb;
         turns_seen = 0;
         repeat (turns) @(posedge clk_line);
         #($urandom(seed) % 3000 + 100);
-        want_valid = turns_seen >= 3;
+        // The logic sees the relock count through a synchroniser, so a stop within a cycle or two of it may go either way
+        want_valid = turns_seen >= 3 && (!converted_once || line_cycles_seen >= RELOCK_CYCLES + 4);
+        other_valid = turns_seen >= 3 && converted_once && line_cycles_seen >= RELOCK_CYCLES + 2
+                      && line_cycles_seen <= RELOCK_CYCLES + 5 ? !want_valid : want_valid;
         captured = group_word(first, length);
         run = 0;
         newest = (first + length - 1) % 16;
@@ -107,13 +120,14 @@ module conversion_control_tb;
         cmp = '0;
 
         // Read every cell back
-        for (int slot = 0; slot < 16; slot++) begin
-            rd_addr = slot[3:0];
-            #(1000);
-            check($sformatf("cell %0d code", slot), rd_code, want_code[slot]);
-        end
+        if (read_back)
+            for (int slot = 0; slot < 16; slot++) begin
+                rd_addr = slot[3:0];
+                #(1000);
+                check($sformatf("cell %0d code", slot), rd_code, want_code[slot]);
+            end
         check("trigger cell", trig_cell, newest);
-        check("valid", valid, want_valid);
+        check("valid", valid, want_valid, other_valid);
         check("done", done, 1);
         check_known("after readout");
     endtask
@@ -130,11 +144,19 @@ module conversion_control_tb;
         check("ramp_rst after reset", ramp_rst, 1);
         $display("reset test done, %0d unknown output bits", unknown_outputs);
 
-        // Records with random triggers, including early ones
+        // Records with random triggers and idle times, including early triggers and early arms
         for (int index = 0; index < RECORDS; index++) begin
-            record(index % 8 == 0 ? 1 : 3 + $urandom(seed) % 4, $urandom(seed) % 16, 1 + $urandom(seed) % 15);
+            record($urandom(seed) % (RELOCK_CYCLES + 20), index % 8 == 0 ? 1 : 3 + $urandom(seed) % 4,
+                   $urandom(seed) % 16, 1 + $urandom(seed) % 15);
             if (index % 10 == 9) $display("record %0d of %0d, %0d failures so far", index + 1, RECORDS, failures);
         end
+
+        // Arm one cycle after done, before the line has relocked
+        record(RELOCK_CYCLES + 10, 4, 3, 8, 0);
+        record(1, 4, 9, 8);
+        check("valid when armed one cycle after done", valid, 0);
+        record(RELOCK_CYCLES + 4, 4, 5, 8);
+        check("valid once relocked", valid, 1);
 
         $display("failures = %0d", failures);
         $display("checked = %0d", checked);

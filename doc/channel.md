@@ -17,6 +17,14 @@ The logic waits 4 counts after it sees run fall, gates the clock, raises conv_en
 
 The counter clock reaches only the logic, so the benches give it as an event source (d_source) at 500 MHz. As an analog source its 1300 edges in a conversion would force ten times as many analog time steps. Every other input comes through 50 ohm with 50 ps edges.
 
+## The logic inside a record
+
+ngspice runs the logic through d_cosim and Icarus. Two traps sit on that path, and the benches guard against both.
+
+ngspice lowercases the whole netlist, quoted strings too, so a d_cosim path that holds a capital letter (a checkout under a folder with capitals) is not found. d_cosim then only warns ("mismatched XSPICE/co-simulator input counts") and the record runs with no logic: the windows never open and nothing converts. channel.sp therefore names the compiled logic `logic.vvp`, a link that each bench makes in its own run folder, and every run whose log holds that warning, "Unable to open" or "Cannot open" fails. `tests/test_cosim.py` runs a short channel deck from a folder named with capitals.
+
+d_cosim passes an output edge to ngspice once, in the analog step in which the logic made it. The code model does not roll the logic back when ngspice rejects a step, so an edge that fell into a rejected step is lost without a message, and the analog node keeps its old level until that bit changes again. A record of a moving input once read trig_cell as 4 while the logic held 6. The benches therefore compile the logic inside a wrapper of their own (`bench/logic/conversion_control_cosim.sv`), which is never part of the product. It writes every value that the logic drives to `logic_outputs.txt` in the run folder, and every record compares each output that it reads (the 16 codes, trig_cell, valid, done, and line_en, conv_en and ramp_rst at two instants) with that log and fails on any difference. The wrapper also drives the readout outputs to x for 1 ps after every address change, so every bit of the readout is sent again at each address, and an edge lost earlier cannot reach the codes. `tests/test_cosim.py` drives the logic through some 2,000 multi-bit output changes against steep analog loads and compares both sides. It has not reproduced a lost edge, so the lost edge is known only from that one record.
+
 The pulse bench takes a flat record at the span's bottom, then places a 300 ps (10 to 90 %) pulse with a 1.2 ns top so that each half-height point falls 90 ps after a sample (using the flat record's sampling instants and a nominal 70 ps follower delay), and measures the width of the corrected codes at half height on the 250 ps grid. The linearity bench takes a flat record at mid-span and a ramp through 0.76 V at the oldest sampling instant and 1.04 V at the newest, started 1 ns early.
 
 ## Design failures

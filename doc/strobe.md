@@ -8,7 +8,7 @@ The enable of cell k is a latch with run as its data, transparent while tap k-2 
 
 The switch NMOS gate is driven from a bootstrapped node. While the window is closed, boost is precharged to vdd and ng is held at ground. When the window opens, pg (the NAND output, which is also the PMOS switch gate) falls, boost drives ng through a PMOS whose n-well sits on boost, and two gate delays later a 19 fF kick capacitor lifts boost and ng to 1.20 to 1.26 vdd. At the close, pg rises and turns the PMOS switch off, and one stage later the NMOS gate falls; the kick is released after ng is low, so the precharge device is already on when boost is pulled down.
 
-strobe_control holds the run latch (set by an arm pulse, cleared by a trigger pulse or rst_n), drives the run line to the 16 enable latches, gates the reference clock on its low phase with a latch and an AND, and holds the phase detector while the clock is gated. It delays run by about 1 ns and captures the 16 enable-latch outputs when the delayed run falls. The logic encodes that word: the newest cell is the one whose enable is high while the next cell's is low.
+strobe_control holds the run latch (set by an arm pulse, cleared by a trigger pulse or rst_n), drives the run line to the 16 enable latches, gates the reference clock on its low phase with a latch and an AND, and holds the phase detector while the clock is gated. The 16 enable-latch outputs are captured when stop_late rises, three locked stage delays after run falls. The strobe level inverts run at the far end of the run line and passes the stop through three delay_stage cells on vctl as a rising edge, the edge that the line locks, and each of those stages carries a dummy strobe_gate and 8 fF of wire, as a tap does. The capture therefore follows the line, not the corner: it comes about 0.9 ns after the stop at every corner, once every transparent enable has fallen (about 0.15 ns) and well before the newest enable is released (1.75 ns at the earliest). The logic encodes the captured word: the newest cell is the one whose enable is high while the next cell's is low.
 
 | Port (strobe_gate) | Function |
 |---|---|
@@ -28,7 +28,8 @@ strobe_control holds the run latch (set by an arm pulse, cleared by a trigger pu
 | run | run line to the enable latches and the logic |
 | clk_line | gated clock to the line and the logic |
 | hold | high while the clock is gated |
-| captured0 to captured15 | enable word captured 1 ns after the stop |
+| captured0 to captured15 | enable word captured about 0.9 ns after the stop |
+| stop_late | the stop after three locked stage delays, from the strobe level |
 
 Each tap drives three strobe_gate inputs (open, close, latch), and tap 16 drives those of a dummy strobe_gate, so every tap of the line carries the same load.
 
@@ -44,8 +45,12 @@ These come from a scratch bench of one strobe_gate driving a 4 um switch; the dl
 
 ## Trigger sweep
 
-`make trigger-sweep` steps the trigger across one tap interval at slow and fast and writes `doc/trigger_sweep_slow.txt` and `doc/trigger_sweep_fast.txt` (index, newest written cell, peak gate of the first refused cell, captured word). The files in the project come from one run with 20 ps steps, not the target's 10 ps. At fast all 12 phases run named the newest written cell. At slow the first 10 phases were run (200 to 240 ps were not, because that version of the sweep stopped at its first miss): phases 0 to 80 ps named the newest cell, and at 100 to 180 ps the captured word was all zeros, so the index is undefined. No phase at either corner let a refused cell's switch gate rise above 0.6 mV, so no stray window was seen.
+`make trigger-sweep` steps the trigger across one tap interval in 10 ps steps at tt, slow and fast and writes `doc/trigger_sweep_CORNER.txt`: the index, the newest written cell, the peak gate of the first refused cell, the capture's margin after the last transparent enable fell and before the newest enable is released, and the captured word. The trigger_phases bench of the sign-off runs the five phases at which the old capture failed (100 to 180 ps) at every corner, and the row trigger_index counts the phases whose index names another cell than the newest written one.
 
+| Corner | Wrong indices | Margin after the last transparent enable | Margin before the newest release | Run |
+|---|---|---|---|---|
+| slow | 0 of 5 | 707 ps | 1131 ps | trigger_phases, slow |
+| fast | 0 of 5 | 744 ps | 1108 ps | trigger_phases, fast |
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -53,4 +58,4 @@ These come from a scratch bench of one strobe_gate driving a 4 um switch; the dl
 | With 30 fF ng reached 1.67 V at tt, over the gate-to-bulk limit at fast. | The capacitor was sized against the gate alone, without the n-well and drains on boost. | 19 fF, which gives 1.20 to 1.26 vdd. |
 | The enable latched on the cell's own tap could let a short pulse through the window when run fell just before tap k. | The latch output needs a latch delay to fall, while tap k reaches the window gate at once. | The enable is latched on tap k-2 (second review S4). |
 | The trigger index was captured from the taps, so the capture and the enable decided the same race apart. | Two latches with opposite roles see one edge. | The enable word itself is captured (second review S2). |
-| At slow, for half the trigger phases, the captured enable word was all zeros. | The capture delay of five long-L inverters grows at slow until the newest enable has been released before the capture latches close. | Not fixed yet: the delay must stay under 1.75 ns at slow and above the enable latches' settling at fast (pending). |
+| At slow, for half the trigger phases, the captured enable word was all zeros. | The capture delay of five long-L inverters grew at slow until the newest enable had been released before the capture latches closed. An unlocked chain races a locked grid. | The capture is timed by three delay_stage cells on vctl, about 0.9 ns at every corner. |
