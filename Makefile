@@ -62,5 +62,18 @@ trigger-sweep: rtl
 	  cp build/signoff/trigger_sweep.sim.trigger_sweep/spec/trigger_sweep/$$corner/sweep.txt doc/trigger_sweep_$$corner.txt; \
 	done
 
+# Run each block's shortest bench once at the crossed corners
+CROSSED_CORNERS := ss_low_hot ff_high_cold ff_low_hot ss_high_cold ss_passives_bcs ff_passives_wcs
+CROSSED_BENCHES := bandwidth noise ramp ramp_buffer_stability comparator_op buffer_dc hold_droop pump_charge tracking trigger_phases
+
+crossed-corners: rtl layout
+	mkdir -p build/crossed
+	for corner in $(CROSSED_CORNERS); do \
+	  for bench in $(CROSSED_BENCHES); do \
+	    signoff sim bench/sweep/crossed_corners.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.txt 2>&1; \
+	    head -n 1 build/crossed/$$bench.$$corner.txt; \
+	  done; \
+	done
+
 clean:
 	rm -rf build

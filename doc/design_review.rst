@@ -121,3 +121,68 @@ Second review
      - serious
      - Cell k's enable is latched on tap k-2, so it settles 500 ps before the window opens and holds until after it closes.
      - Trigger sweep: the first refused cell's gate stayed under 0.6 mV at every phase run at slow, tt and fast.
+
+Review of the first landing
+---------------------------
+
+The whole channel was run on a clean clone and against records that its benches did not make, and its netlists and waveforms were read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - T1 line offset
+     - The settled line delay is -34 to +28 ps from one period at fast, tt -40 C and slow 85 C, so there is no lock figure there.
+     - serious
+     - Not fixed. A fifth pump, steered with an idle node held by a buffer and its up current matched by a replica loop, settled 14.9 ps short at tt and 85 C and corrected only 0.087 of the error per cycle; it is recorded in the line's design notes and not used.
+     - ``dll`` prints ``settle_error_ps`` at every point and sample, ``pump_charge`` the net charge per cycle at zero phase error from 0.5 to 0.9 V, split into the reset overlap and what follows. The lock row stays open.
+   * - T2 capture too late
+     - An inverter chain in strobe_control outlasts the newest enable at slow, so the captured word is empty for a third of the trigger phases.
+     - serious
+     - The capture is timed by three delay_stage cells on vctl, each loaded as a tap is, so it follows the line at every corner.
+     - Row ``trigger_index`` (``trigger_phases``, the five phases that failed, every corner): no wrong index at slow and fast, 707 to 1131 ps of margin on both sides. ``make trigger-sweep`` runs every 10 ps phase.
+   * - T3 capitalised path
+     - ngspice lowercases the d_cosim path, and a checkout under capitals runs with no logic.
+     - serious
+     - channel.sp names the logic ``logic.vvp``, a link that each bench makes in its run folder, and a run whose log holds d_cosim's count warning or "Unable to open" fails.
+     - ``tests/test_cosim.py`` runs a short channel deck from a folder with capitals, and a deck whose logic is missing, which must fail.
+   * - T4 held follower lifts the bus
+     - With vin above the span while converting, the bottom cell rose 7.5 mV over 8.2 us at fast.
+     - serious
+     - A 160 um PMOS in the follower's drain is off while converting, so the clamp alone sets the bus.
+     - Row ``hold_vin_extremes`` (``hold_droop``, every corner): a held cell moves at most 0.005 mV more with the pin at 0 V or vdd than at mid-span.
+   * - T5 record right after done
+     - An arm right after done records off the grid and is marked valid, because the held control voltage drifts during the conversion.
+     - serious
+     - The logic counts 44 reference cycles after line_en rises (40 for relock and four turns for the record) before a record can be valid; the pump's reset device is not stacked, since the pump was kept.
+     - Logic bench: random idle times before arm, and an arm one cycle after done that must read invalid. ``dll`` prints ``relock_cycles`` after the 8.2 us hold.
+   * - T6 trigger soon after arm
+     - Not run on transistors before.
+     - moderate
+     - None needed.
+     - Rows ``early_trigger_valid`` and ``early_trigger_converted`` (``early_trigger``, every corner).
+   * - T7 lighter bus
+     - The last three cells were expected to sample 7 to 20 ps early at the pin.
+     - moderate
+     - None: the last three cells lie within 10 ps of the others once the spacing is fitted.
+     - Row ``instants_at_pin`` (``placement``, every corner), open: the instants on a one-turn ramp run off the grid by a slope, because the moving bus pulls the follower's sink gate (see T8).
+   * - T8 one cell's code depends on the others
+     - The top cells of a half-bottom, half-top record read 6 to 13 codes below a flat record at the top.
+     - serious
+     - A two-stage Miller ramp buffer drives the comparators, so the ramp no longer slows as comparators flip (ramp bench: 0.04 to 0.5 % instead of 3.7 to 6.7 %). The shift that remains is in the held voltages themselves.
+     - Row ``top_cells_shift`` (``placement``, every corner), open: 10 codes at tt, from held voltages 11 mV low. A full-span step couples through the sink's drain overlap into its filtered gate and leaves the bus 8.6 mV low for about 200 ns (input buffer alone, tt); the fix is open.
+   * - T9 array bench could not fail
+     - Measured from the bus node, the bus capacitance divides out.
+     - serious
+     - The array's bench drives the bus end through the input buffer's own output impedance at that corner and measures the farthest tracking cell; the bus is a 6 um TopMetal2 strip with 0.36 ps of R times C.
+     - Row ``tracking_bandwidth`` of ``signoff/sca_array.toml``: 2274 MHz at slow and -40 C, 1802 MHz at 85 C.
+   * - T10 lost logic edge
+     - d_cosim dropped one edge of trig_cell in a record, silently.
+     - serious
+     - The benches run the logic in a wrapper that logs every value it drives and sends the readout again after every address change; every record compares each output that it reads with that log.
+     - Every channel bench fails on a difference; ``tests/test_cosim.py`` compares some 2,000 output bits of multi-bit changes.

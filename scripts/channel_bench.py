@@ -397,14 +397,14 @@ wrdata waves v(vin) v(xchannel.bus) i(vdd)
 class Record:
     """Readout and waveforms of one record."""
 
-    def __init__(self, env, figures, timing):
+    def __init__(self, env, figures, timing, every_cell_closed=True):
         self.timing = timing
         self.codes, self.trigger_cell, self.valid, self.done = measure.read_record(figures, "rec", env.vdd)
-        missing = [name for name in [f"s{k}" for k in range(measure.CELLS)] + ["ramp_low", "ramp_high", "t_done"]
-                   if name not in figures]
+        instants = [f"s{k}" for k in range(measure.CELLS)] if every_cell_closed else []
+        missing = [name for name in instants + ["ramp_low", "ramp_high", "t_done"] if name not in figures]
         if missing:
             raise SystemExit(f"channel_bench: measures missing: {', '.join(missing)}")
-        self.instants_ns = [figures[f"s{k}"] * 1e9 for k in range(measure.CELLS)]
+        self.instants_ns = [figures[name] * 1e9 for name in instants]
         self.held = held_voltages(figures)
         self.done_ns = figures["t_done"] * 1e9
         self.ramp_v_per_us = (RAMP_HIGH_V - RAMP_LOW_V) / ((figures["ramp_high"] - figures["ramp_low"]) * 1e6)
@@ -468,9 +468,12 @@ def run_held(env, levels, vctl, name, vin_points):
 
 
 def run_record(env, levels, vctl, name, vin_points, turns=RECORD_TURNS, range10=0, trigger_after_arm_ns=None):
+    """One converted record. A trigger soon after arm leaves some cells unopened, so their closing measures fail."""
     timing = Timing(turns, trigger_after_arm_ns)
-    figures, cpu = run_ngspice(env, name, record_deck(env, levels, vctl, vin_points, timing, range10))
-    record = Record(env, figures, timing)
+    every_cell_closed = trigger_after_arm_ns is None
+    figures, cpu = run_ngspice(env, name, record_deck(env, levels, vctl, vin_points, timing, range10),
+                               measures_may_fail=not every_cell_closed)
+    record = Record(env, figures, timing, every_cell_closed)
     report(f"{name}_cosim_time_reversals", figures["cosim_time_reversals"])
     progress(f"{name} record: trigger cell {record.trigger_cell}, valid {record.valid}, "
              f"codes {min(record.codes)} to {max(record.codes)}, {cpu:.0f} s of CPU")
@@ -633,6 +636,12 @@ def bench_placement(env, levels, vctl):
     report("instants_rms_ps", measure.grid_error_ps(pin))
     report("last_cells_ps", sum(residuals[-3:]) / 3 - sum(residuals[:-3]) / (measure.CELLS - 3))
     report("gate_rms_ps", measure.grid_error_ps(ordered))
+
+    # Fit the spacing too, which takes out a ramp gain that differs from the flat records' gain
+    spacing, free = measure.line_fit([instant * 1e3 for instant in pin])
+    report("fitted_spacing_ps", spacing)
+    report("fitted_rms_ps", measure.rms_spread(free))
+    report("fitted_last_cells_ps", sum(free[-3:]) / 3 - sum(free[:-3]) / (measure.CELLS - 3))
     return cpu
 
 

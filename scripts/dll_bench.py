@@ -13,7 +13,7 @@ RESET_NS = 10.0
 LOCK_RUN_CYCLES = 60
 STROBE_CYCLES = 7
 HOLD_NS = 8200.0
-RESTART_CYCLES = 10
+RESTART_CYCLES = 40
 # The strobe deck finds its operating point only with 1 Gohm on every node; over 30 ns it moves a held cell by under 0.1 mV
 STROBE_SHUNT = "1e9"
 TAPS = " ".join(f"tap{k}" for k in range(17))
@@ -115,8 +115,7 @@ run
 rusage time
 meas tran vctl_gated find v(vctl) at={lock_ns + 2:.1f}n
 meas tran vctl_restart find v(vctl) at={restart - 1.5:.1f}n
-meas tran restart_start when v(tap0)={env.vdd / 2} rise={RESTART_CYCLES - 2} td={restart - 0.5:.1f}n
-meas tran restart_finish when v(tap16)={env.vdd / 2} rise={RESTART_CYCLES - 2} td={restart + 3:.1f}n
+wrdata restart_taps v(tap0) v(tap16)
 .endc
 .end
 """
@@ -163,12 +162,23 @@ def main(argv):
         bench.progress("gated hold and restart")
         figures, hold_cpu = bench.run_ngspice(env, "hold", hold_deck(env, levels, vctl))
         cpu += hold_cpu
-        for name in ("vctl_gated", "vctl_restart", "restart_start", "restart_finish"):
+        for name in ("vctl_gated", "vctl_restart"):
             if name not in figures:
                 raise SystemExit(f"dll_bench: hold run gave no {name}")
         bench.report("hold_vctl_change_mv", (figures["vctl_restart"] - figures["vctl_gated"]) * 1e3)
-        bench.report("restart_delay_error_ps",
-                     (figures["restart_finish"] - figures["restart_start"]) * 1e12 - bench.PERIOD_NS * 1e3)
+        restart_ns = 8 * bench.PERIOD_NS + HOLD_NS
+        try:
+            time, pair = dll_measure.read_pair(env.folder / "restart_taps")
+        except dll_measure.MeasureError as error:
+            raise SystemExit(f"dll_bench: restart: {error}") from None
+        # A line still moving at the end of the restart run gives no relock figure, but the rows above stand
+        try:
+            relock = dll_measure.relock(time, pair[:, 0], pair[:, 1], restart_ns * 1e-9)
+        except dll_measure.MeasureError as error:
+            bench.progress(f"no relock figure: {error}")
+        else:
+            bench.report("restart_delay_error_ps", relock["first_error_ps"])
+            bench.report("relock_cycles", relock["relock_cycles"])
     bench.report("cpu_s", cpu, 3)
     return 0
 

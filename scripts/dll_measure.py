@@ -10,6 +10,8 @@ TAPS = 17
 LOCK_WINDOW = 2e-12
 SETTLE_LIMIT = 10e-12
 RIPPLE_CYCLES = 20
+RELOCK_WINDOW = 2e-12
+RELOCK_SETTLED_CYCLES = 10
 
 
 class MeasureError(Exception):
@@ -50,6 +52,70 @@ def read_waveforms(path):
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time is not increasing")
     return time, values[:, :TAPS]
+
+
+def read_pair(path):
+    """Time and two columns (reference and feedback tap) of a wrdata file."""
+    rows = []
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    with handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                if number == 1 and not rows:
+                    continue
+                raise MeasureError(f"{path}:{number}: not a number row")
+    if len(rows) < 3 or {len(row) for row in rows} not in ({3}, {4}):
+        raise MeasureError(f"{path}: expected time and two taps in every row")
+    data = np.array(rows)
+    time = data[:, 0]
+    # Pairs of time and value, or one shared time column
+    values = data[:, [1, 3]] if data.shape[1] == 4 else data[:, 1:3]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time is not increasing")
+    return time, values
+
+
+def relock(time, reference, feedback, restart_time, window=RELOCK_WINDOW):
+    """Cycles after a restart until the line delay stays within the window of its settled value.
+
+    The line holds no edge while the clock is gated, so the n-th feedback edge after the restart
+    belongs to the n-th reference edge after it, however far off the line restarts."""
+    high = max(np.max(reference), np.max(feedback))
+    low = min(np.min(reference), np.min(feedback))
+    if high - low < 0.5:
+        raise MeasureError("taps do not toggle")
+    level = (high + low) / 2
+    ref = rising_crossings(time, reference, level)
+    fb = rising_crossings(time, feedback, level)
+    ref = ref[ref >= restart_time]
+    fb = fb[fb >= restart_time]
+    count = min(len(ref), len(fb))
+    if count < RELOCK_SETTLED_CYCLES + 3:
+        raise MeasureError("too few edges after the restart")
+    if len(fb) > len(ref):
+        raise MeasureError("more feedback than reference edges after the restart")
+    delays = fb[:count] - ref[:count]
+    if np.any(delays <= 0):
+        raise MeasureError("feedback edge ahead of its reference edge")
+    period = float(np.median(np.diff(ref)))
+    settled = float(np.mean(delays[-RELOCK_SETTLED_CYCLES:]))
+    outside = np.nonzero(np.abs(delays - settled) > window)[0]
+    cycles = 1 if len(outside) == 0 else int(outside[-1]) + 2
+    if cycles > count - RELOCK_SETTLED_CYCLES:
+        raise MeasureError("line delay still moving at the end of the restart run")
+    return {
+        "relock_cycles": cycles,
+        "first_error_ps": (delays[0] - period) * 1e12,
+        "restart_settle_error_ps": (settled - period) * 1e12,
+    }
 
 
 def rising_crossings(time, signal, level):

@@ -90,8 +90,8 @@ def rms_spread(values):
     return math.sqrt(sum((value - mean) ** 2 for value in values) / len(values))
 
 
-def line_fit_error(values):
-    """Largest distance of equally spaced values from their least-squares line."""
+def line_fit(values):
+    """Slope and residuals of equally spaced values about their least-squares line."""
     count = len(values)
     if count < 3:
         raise MeasureError("a line fit needs at least three values")
@@ -100,7 +100,12 @@ def line_fit_error(values):
     mean_y = sum(values) / count
     slope = (sum((x - mean_x) * (y - mean_y) for x, y in zip(positions, values))
              / sum((x - mean_x) ** 2 for x in positions))
-    return max(abs(y - (mean_y + slope * (x - mean_x))) for x, y in zip(positions, values))
+    return slope, [y - (mean_y + slope * (x - mean_x)) for x, y in zip(positions, values)]
+
+
+def line_fit_error(values):
+    """Largest distance of equally spaced values from their least-squares line."""
+    return max(abs(residual) for residual in line_fit(values)[1])
 
 
 def inl_lsb(ramp_codes, flat_codes, trigger_cell):

@@ -134,3 +134,83 @@ def test_flat_reference_fails():
     taps = np.zeros((len(time), 17))
     with pytest.raises(dll_measure.MeasureError):
         dll_measure.measure(time, taps)
+
+
+def render_pair(delays, period, restart, locked_before=0, path=None):
+    """Reference and feedback taps around a gated hold: a few locked cycles, a gap, then a restart.
+
+    Before the gap the line runs at one period; after it, the n-th reference edge from the restart
+    comes out of the line after delays[n]."""
+    step = 5e-12
+    stop = restart + (len(delays) + 2) * period
+    time = np.arange(0, stop, step)
+    reference = np.zeros_like(time)
+    feedback = np.zeros_like(time)
+
+    def pulse(rise):
+        up = np.clip((time - rise) / EDGE + 0.5, 0, 1)
+        down = np.clip((time - rise - period / 2) / EDGE + 0.5, 0, 1)
+        return up - down
+
+    for n in range(locked_before):
+        rise = 1e-9 + n * period
+        reference += pulse(rise)
+        feedback += pulse(rise + period)
+    for n, delay in enumerate(delays):
+        rise = restart + n * period
+        reference += pulse(rise)
+        feedback += pulse(rise + delay)
+    reference, feedback = VDD * reference, VDD * feedback
+    if path is not None:
+        np.savetxt(path, np.column_stack([time, reference, time, feedback]), fmt="%.6e")
+    return time, reference, feedback
+
+
+def test_relock_known_cycle(tmp_path):
+    case = load("dll_case_relock.json")
+    path = tmp_path / "restart.txt"
+    render_pair(case["delays"], case["period"], case["restart_time"], case["locked_before"], path=path)
+    time, pair = dll_measure.read_pair(path)
+    values = dll_measure.relock(time, pair[:, 0], pair[:, 1], case["restart_time"])
+    assert values["relock_cycles"] == case["relock_cycles"]
+    assert values["first_error_ps"] == pytest.approx(case["first_error_ps"], abs=0.5)
+    assert abs(values["restart_settle_error_ps"]) < 0.1
+
+
+@pytest.mark.parametrize("first", [5.5e-9, 2.5e-9])
+def test_relock_pairs_by_count_far_off(first):
+    # A line that restarts 1.5 ns long puts its first feedback edge after the second reference edge;
+    # pairing by proximity would read 1.5 ns short instead of 1.5 ns long.
+    delays = [first, 4.0e-9 + (first - 4.0e-9) / 10] + [4.0e-9] * 20
+    time, reference, feedback = render_pair(delays, 4e-9, 2.0e-8, locked_before=3)
+    values = dll_measure.relock(time, reference, feedback, 2.0e-8)
+    assert values["first_error_ps"] == pytest.approx((first - 4e-9) * 1e12, abs=0.5)
+    assert values["relock_cycles"] == 3
+
+
+def test_relock_ignores_edges_before_restart():
+    delays = [4.0e-9] * 20
+    time, reference, feedback = render_pair(delays, 4e-9, 2.0e-8, locked_before=3)
+    values = dll_measure.relock(time, reference, feedback, 2.0e-8)
+    assert values["relock_cycles"] == 1
+    assert abs(values["first_error_ps"]) < 0.5
+
+
+def test_relock_still_moving_fails():
+    delays = [4.0e-9 + 100e-12 * 0.9 ** n for n in range(20)]
+    time, reference, feedback = render_pair(delays, 4e-9, 2.0e-8)
+    with pytest.raises(dll_measure.MeasureError):
+        dll_measure.relock(time, reference, feedback, 2.0e-8)
+
+
+def test_relock_too_few_edges_fails():
+    time, reference, feedback = render_pair([4.0e-9] * 5, 4e-9, 2.0e-8)
+    with pytest.raises(dll_measure.MeasureError):
+        dll_measure.relock(time, reference, feedback, 2.0e-8)
+
+
+def test_read_pair_missing_and_garbled(tmp_path):
+    with pytest.raises(dll_measure.MeasureError):
+        dll_measure.read_pair(tmp_path / "absent.txt")
+    with pytest.raises(dll_measure.MeasureError):
+        dll_measure.read_pair(CASES / "dll_restart_garbled.txt")

@@ -344,3 +344,16 @@ def test_grid_residuals_name_the_late_cell():
     assert residuals[0] == pytest.approx(-1.0)
     assert sum(residuals) == pytest.approx(0.0, abs=1e-9)
     assert measure.grid_error_ps(instants) == pytest.approx((15.0 ** 2 + 15 * 1.0) ** 0.5 / 4)
+
+
+def test_line_fit_gives_slope_and_residuals():
+    values = [3.0 + 2.0 * k for k in range(8)]
+    values[7] += 1.4
+    slope, residuals = measure.line_fit(values)
+    assert slope == pytest.approx(2.0 + 1.4 * (7 - 3.5) / 42)
+    assert residuals[7] > 0.8 > residuals[0] and residuals[0] > 0
+    assert sum(residuals) == pytest.approx(0.0, abs=1e-12)
+    falling_slope, _ = measure.line_fit(list(reversed(values)))
+    assert falling_slope == pytest.approx(-slope)
+    with pytest.raises(measure.MeasureError):
+        measure.line_fit([1.0, 2.0])

@@ -2,7 +2,7 @@
 
 presto-strobe is one 4 GS/s channel of a switched-capacitor waveform recorder in IHP SG13G2, for the embedded reflectometer of an optical line terminal. It stores 16 samples of its input on a 250 ps grid set by a delay-locked line, stops on a trigger, and converts all 16 cells at once, one comparator per cell against a shared ramp, while a 12-bit Gray count runs (parallel Wilkinson conversion). The circuit is SPICE of sg13_lv devices, cap_cmim and rppd, and the conversion control is SystemVerilog that runs inside ngspice through d_cosim.
 
-What sets the channel apart is its strobe. Every window opens on tap k and closes on the rising edge of tap k+4, each cell's enable is a latch that holds while tap k-2 is high, and the trigger-cell index is encoded from those very enable latches, captured 1 ns after the stop. A trigger at any instant therefore leaves 16 whole samples on the grid, and the index names the newest of them.
+What sets the channel apart is its strobe. Every window opens on tap k and closes on the rising edge of tap k+4, each cell's enable is a latch that holds while tap k-2 is high, and the trigger-cell index is encoded from those very enable latches, captured three locked stage delays after the stop. A trigger at any instant therefore leaves 16 whole samples on the grid, and the index names the newest of them.
 
 ## Block diagram
 
@@ -46,6 +46,7 @@ The project needs these on the machine:
 
 - `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list.
 - ngspice 45 with XSPICE and d_cosim, Icarus Verilog, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+- KLayout's Python module in the interpreter that `$PYTHON_EXE` names (the layout script), and KLayout, Magic and netgen, which `signoff` runs for the array's DRC, LVS and extraction.
 - GNU make and Python 3 with NumPy, Matplotlib and pytest (`.ci/run` installs these from Debian's packages).
 
 ## Use
@@ -53,10 +54,12 @@ The project needs these on the machine:
 | Command | What it does |
 |---|---|
 | `make` | Records the 300 ps-rise pulse at typical, prints its 16 codes and writes the plot `doc/pulse_tt.png`. |
-| `make test` | Builds the logic, runs the project's own tests with pytest, then `signoff run` on every configuration in `signoff/`. |
+| `make test` | Builds the logic and draws the cell array, runs the project's own tests with pytest, then `signoff run` on every configuration in `signoff/`. |
+| `make layout` | Draws the cell array into `build/layout/sca_array.gds` with the kit's PCells (needs `PYTHON_EXE`, the Python that holds the klayout module). |
 | `make logic-bench` | Runs the self-checking bench of the conversion control in Icarus. |
 | `make op-benches` | Runs the operating-point benches (comparator_op, buffer_dc, hold_droop), which carry no row, at every corner. |
-| `make trigger-sweep` | Steps the trigger across one tap interval in 10 ps steps at slow and fast. |
+| `make trigger-sweep` | Steps the trigger across one tap interval in 10 ps steps at tt, slow and fast. |
+| `make crossed-corners` | Runs each block's shortest bench once at the crossed corners, outside sign-off. |
 
 CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 
@@ -65,9 +68,10 @@ CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 | Folder | Contents |
 |---|---|
 | `spice/` | One leaf block a file, and the levels `dll.sp`, `strobe.sp` and `channel.sp` that the benches include. |
+| `layout/` | The script that draws the cell array. |
 | `rtl/` | `conversion_control.sv`. |
-| `bench/` | Plain ngspice decks, and the logic testbench. |
+| `bench/` | Plain ngspice decks, the logic testbench, the wrapper in which the channel benches run the logic, and configurations for sweeps outside sign-off. |
 | `scripts/` | Command benches that start from a searched lock voltage, and the measurement code. |
-| `signoff/` | The configuration, the locked limits and the pending list. |
+| `signoff/` | The configurations of the channel (kind models) and of the drawn array (kind analog), their locked limits, and the pending list. |
 | `tests/` | pytest tests of the measurement code, test inputs in `tests/cases/`, planted faults in `tests/faults/`. |
 | `doc/` | The datasheet, the design review table, block notes with their design failures, and plots. |

@@ -13,7 +13,7 @@ The linearity, pedestal, pulse and power benches are command benches (`scripts/c
 | 50 ns | the bench stops its reference clock |
 | trigger + 1.35 us | readout of the 16 codes, 2 ns a cell |
 
-The logic waits 4 counts after it sees run fall, gates the clock, raises conv_en, waits 112 counts (224 ns) for the comparator tail line to settle, and then starts the ramp and the Gray count on one edge. done rises when all 16 cells have latched, and line_en rises with it, so the line relocks while idle.
+The logic waits 4 counts after it sees run fall, gates the clock, raises conv_en, waits 112 counts (224 ns) for the comparator tail line to settle, and then starts the ramp and the Gray count on one edge. done rises when all 16 cells have latched, and line_en rises with it, so the line relocks while idle. The held control voltage drifts during a conversion (by 68 mV at fast and 85 C), so after a conversion the logic counts reference cycles from line_en rising, and a record is valid only if 44 had passed when it stopped: 40 for the relock (RELOCK_CYCLES, the plan's lock budget) and four turns for its 16 cells. After reset the line locks from dll_rst, which you time, so the first record after rst_n needs no count.
 
 The counter clock reaches only the logic, so the benches give it as an event source (d_source) at 500 MHz. As an analog source its 1300 edges in a conversion would force ten times as many analog time steps. Every other input comes through 50 ohm with 50 ps edges.
 
@@ -24,6 +24,12 @@ ngspice runs the logic through d_cosim and Icarus. Two traps sit on that path, a
 ngspice lowercases the whole netlist, quoted strings too, so a d_cosim path that holds a capital letter (a checkout under a folder with capitals) is not found. d_cosim then only warns ("mismatched XSPICE/co-simulator input counts") and the record runs with no logic: the windows never open and nothing converts. channel.sp therefore names the compiled logic `logic.vvp`, a link that each bench makes in its own run folder, and every run whose log holds that warning, "Unable to open" or "Cannot open" fails. `tests/test_cosim.py` runs a short channel deck from a folder named with capitals.
 
 d_cosim passes an output edge to ngspice once, in the analog step in which the logic made it. The code model does not roll the logic back when ngspice rejects a step, so an edge that fell into a rejected step is lost without a message, and the analog node keeps its old level until that bit changes again. A record of a moving input once read trig_cell as 4 while the logic held 6. The benches therefore compile the logic inside a wrapper of their own (`bench/logic/conversion_control_cosim.sv`), which is never part of the product. It writes every value that the logic drives to `logic_outputs.txt` in the run folder, and every record compares each output that it reads (the 16 codes, trig_cell, valid, done, and line_en, conv_en and ramp_rst at two instants) with that log and fails on any difference. The wrapper also drives the readout outputs to x for 1 ps after every address change, so every bit of the readout is sent again at each address, and an edge lost earlier cannot reach the codes. `tests/test_cosim.py` drives the logic through some 2,000 multi-bit output changes against steep analog loads and compares both sides. It has not reproduced a lost edge, so the lost edge is known only from that one record.
+
+## Benches
+
+The placement bench makes two converted records and three short ones that stop 5 ns after the trigger and read the held cell voltages, without conversion. A short record at mid-span gives the sampling instants, and then four records run side by side, each in a run folder of its own: a flat record at the top of the span (1.04 V), a record that steps from 0.76 V to 1.04 V between the eighth and ninth samples, a flat record at 0.76 V, and a ramp from 0.76 V at the oldest instant to 1.04 V at the newest. It prints top_shift_lsb, the largest code difference between the two converted records over the cells 850 ps or more after the step, where the follower has settled to 0.1 LSB (positions 11 to 15), and instants_rms_ps, each cell's sampling instant at the pin from the 250 ps grid. A cell's instant is found by passing its held voltage on the ramp back through its own transfer, a quadratic through its held voltages at the three flat levels, to the pin level, and the ramp turns that level into time. It also prints the instants with the spacing fitted (fitted_spacing_ps, fitted_rms_ps, fitted_last_cells_ps), which takes out a ramp gain that differs from the flat records' gain.
+
+The early_trigger bench makes one record with the trigger 2 ns after arm. Most cells then still hold the last record, and the bench prints valid (which must be 0), done and the converted cells. A trigger this early leaves some cells unopened, so their closing measures fail, and that bench alone accepts failed measures, reading none of them.
 
 The pulse bench takes a flat record at the span's bottom, then places a 300 ps (10 to 90 %) pulse with a 1.2 ns top so that each half-height point falls 90 ps after a sample (using the flat record's sampling instants and a nominal 70 ps follower delay), and measures the width of the corrected codes at half height on the 250 ps grid. The linearity bench takes a flat record at mid-span and a ramp through 0.76 V at the oldest sampling instant and 1.04 V at the newest, started 1 ns early.
 

@@ -36,7 +36,11 @@ The dll bench (`scripts/dll_bench.py`) runs three decks at each corner and misma
 
 1. The line, detector and pump from reset, 60 reference cycles, with each tap loaded by 20 fF of cparasitic for the three strobe_gate inputs and their wire. It prints lock_cycles, settle_error_ps, ripple_ps, overshoot_ps and the correction per cycle.
 2. From the settled control voltage, the line drives the real strobe gates and switches with run high, and strobe_control gates the clock. The 16 closing edges of the switch NMOS gates in one period give strobe_rms_ps, the rms distance from the best-fit 250 ps grid plus one offset. It also prints the boosted gate level.
-3. At the corners only, the line locks, the clock is gated for 8.2 us with hold high, and it restarts. The control-voltage change over the hold and the line-delay error on the eighth cycle after restart are printed.
+3. At the corners only, the line locks, the clock is gated for 8.2 us with hold high, and it restarts for 40 cycles. The control-voltage change over the hold is printed, and the restart is measured by pairing the n-th tap16 edge after the restart with the n-th tap0 edge, since the line holds no edge while the clock is gated: restart_delay_error_ps is the first cycle's error and relock_cycles the cycles until the line delay stays within 2 ps of its settled value. A line still moving at the end of the run gives no relock figure, and the log says so.
+
+The lock deck loads each tap with 20 fF of cparasitic, not with the strobe gates themselves. With the strobe level and the array on the taps, one lock run took 1374 CPU s at tt (against about 200 s), because their 600 devices switch every cycle, so that load stays an estimate and is listed in the pending list.
+
+The pump bench (`bench/pump_charge.sp`) drives both detector inputs from one clock through equal drivers, holds vctl with a source at 0.5 to 0.9 V, and integrates the current into vctl over one compared cycle. It prints the charge during the reset overlap (q_overlap_fc), the charge after the switches open (q_after_fc) and their sum (q_net_fc), which is the pump's static offset in charge. About 13 ps of settled line delay go with each fC. At tt the sum stays within -0.32 to -0.08 fC from 0.5 to 0.8 V, from overlap and tail charges of 3.6 to 8.9 fC that nearly cancel, and it reaches -2.6 fC at 0.9 V (pump_charge, tt).
 
 ## Design failures
 
@@ -50,3 +54,4 @@ The dll bench (`scripts/dll_bench.py`) runs three decks at each corner and misma
 | The source-switched pump was 26 % stronger down than up at slow, about 50 ps of offset. | The down source was a diode on vctl while the up source mirrored a replica whose drain fell into triode at high current. | Both currents now come from one mirror of a cascoded replica. |
 | Widening the up mirror to 24 um raised the offset to 65 ps. | The tail charge of the PMOS source node grew with its gate area. | Back to 8 um, with a 15 fF capacitor on the NMOS source node so both tail charges match. |
 | With 8 um and 15 fF the settled delay was 7 to 15 ps long at slow and 55 ps long at slow and 85 C, and 10 to 18 ps short at fast. | At slow and 85 C the loop locks at 0.78 V, where the up source and its 4 um switch run out of headroom on 1.08 V; at fast the tail charges no longer cancel. | 16 um mirror, 8 um up switch and 26 fF on the NMOS source node. Slow at -40 C now settles within 2 ps, but fast settles 12 to 34 ps short and slow at 85 C 28 ps long, so the lock row stays open (see the pending list). |
+| A fifth pump, built on current steering, settled 14.9 ps short at tt and 85 C and corrected only 0.087 of the error per cycle, with 6.3 ps of ripple (dll, tt 85 C); its net charge per cycle at zero phase error was +0.4 fC at tt, -0.66 to -7.0 fC at slow and -2.8 fC at fast (pump_charge). Each current was steered by transmission gates to vctl or to an idle node held by a unity-gain buffer, and the up current was matched to the down current at the actual vctl by a replica branch and an amplifier. | The matching amplifier slewed its 2 pF gate node on 12 uA tails, so the up current lagged every move of vctl for tens of cycles; the idle buffer's offset moved by 28 mV over the control range, and each switch moved about 0.1 fC per mV; above 0.8 V at slow the up source ran out of headroom; the detector's reset pulse stayed at 150 to 330 ps. | Not used. The channel keeps the source-switched pump, and the lock row stays open. |
