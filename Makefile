@@ -64,7 +64,7 @@ trigger-sweep: rtl
 
 # Run each block's shortest bench once at the crossed corners
 CROSSED_CORNERS := ss_low_hot ff_high_cold ff_low_hot ss_high_cold ss_passives_bcs ff_passives_wcs
-CROSSED_BENCHES := bandwidth noise ramp ramp_buffer_stability comparator_op buffer_dc hold_droop pump_charge tracking trigger_phases
+CROSSED_BENCHES := bandwidth noise ramp comparator_op buffer_dc hold_droop pump_charge tracking trigger_phases
 
 crossed-corners: rtl layout
 	mkdir -p build/crossed

@@ -3,7 +3,6 @@ ramp slope bench
 * supplies, split to measure power
 Vbias supply_bias 0 {vdd}
 Vcomparators supply_comparators 0 {vdd}
-Vbuffer supply_buffer 0 {vdd}
 Vrest supply_rest 0 {vdd}
 
 * drive controls through 50 ohm
@@ -30,9 +29,7 @@ XMbufferload_half ibuf_half ibuf_half 0 0 sg13_lv_nmos w=5u l=4u as=1.7p ad=1.7p
 Xbias_half iref_half ibuf_half icmp_half iramp_half supply_bias 0 bias_gen
 XCicmp_half icmp_half 0 cparasitic c=100f
 XCiramp_half iramp_half 0 cparasitic c=20f
-Xramp_half iramp_half rst range10 hold_half supply_bias 0 ramp_gen
-XChold_half hold_half 0 cparasitic c=10f
-Xbuffer_half hold_half ramp_half icmp_half en supply_buffer 0 ramp_buffer
+Xramp_half iramp_half rst range10 ramp_half supply_bias 0 ramp_gen
 XCramp_half ramp_half 0 cparasitic c=100f
 Rcell0_half source_below cell0_half 100k
 XCcell0_half cell0_half 0 cap_cmim w=10u l=10u
@@ -105,9 +102,7 @@ XMbufferload_below ibuf_below ibuf_below 0 0 sg13_lv_nmos w=5u l=4u as=1.7p ad=1
 Xbias_below iref_below ibuf_below icmp_below iramp_below supply_rest 0 bias_gen
 XCicmp_below icmp_below 0 cparasitic c=100f
 XCiramp_below iramp_below 0 cparasitic c=20f
-Xramp_below iramp_below rst_once range10 hold_below supply_rest 0 ramp_gen
-XChold_below hold_below 0 cparasitic c=10f
-Xbuffer_below hold_below ramp_below icmp_below en supply_rest 0 ramp_buffer
+Xramp_below iramp_below rst_once range10 ramp_below supply_rest 0 ramp_gen
 XCramp_below ramp_below 0 cparasitic c=100f
 Rcell0_below source_below cell0_below 100k
 XCcell0_below cell0_below 0 cap_cmim w=10u l=10u
@@ -180,9 +175,7 @@ XMbufferload_inside ibuf_inside ibuf_inside 0 0 sg13_lv_nmos w=5u l=4u as=1.7p a
 Xbias_inside iref_inside ibuf_inside icmp_inside iramp_inside supply_rest 0 bias_gen
 XCicmp_inside icmp_inside 0 cparasitic c=100f
 XCiramp_inside iramp_inside 0 cparasitic c=20f
-Xramp_inside iramp_inside rst_once range10 hold_inside supply_rest 0 ramp_gen
-XChold_inside hold_inside 0 cparasitic c=10f
-Xbuffer_inside hold_inside ramp_inside icmp_inside en supply_rest 0 ramp_buffer
+Xramp_inside iramp_inside rst_once range10 ramp_inside supply_rest 0 ramp_gen
 XCramp_inside ramp_inside 0 cparasitic c=100f
 Rcell0_inside source_inside cell0_inside 100k
 XCcell0_inside cell0_inside 0 cap_cmim w=10u l=10u
@@ -255,9 +248,7 @@ XMbufferload_above ibuf_above ibuf_above 0 0 sg13_lv_nmos w=5u l=4u as=1.7p ad=1
 Xbias_above iref_above ibuf_above icmp_above iramp_above supply_rest 0 bias_gen
 XCicmp_above icmp_above 0 cparasitic c=100f
 XCiramp_above iramp_above 0 cparasitic c=20f
-Xramp_above iramp_above rst_once range10 hold_above supply_rest 0 ramp_gen
-XChold_above hold_above 0 cparasitic c=10f
-Xbuffer_above hold_above ramp_above icmp_above en supply_rest 0 ramp_buffer
+Xramp_above iramp_above rst_once range10 ramp_above supply_rest 0 ramp_gen
 XCramp_above ramp_above 0 cparasitic c=100f
 Rcell0_above source_above cell0_above 100k
 XCcell0_above cell0_above 0 cap_cmim w=10u l=10u
@@ -325,7 +316,7 @@ Xcomparator15_above cell15_above ramp_above icmp_above en out15_above supply_res
 XCout15_above out15_above 0 cparasitic c=10f
 
 .option method=gear reltol=1e-4
-.save v(ramp_half) v(ramp_below) v(ramp_inside) v(ramp_above) v(out15_half) v(out15_above) v(hold_half) i(Vbuffer) i(Vbias) i(Vcomparators) v(xramp_half.eight1_middle) v(xramp_half.eight1_steer)
+.save v(ramp_half) v(ramp_below) v(ramp_inside) v(ramp_above) v(out15_half) v(out15_above) i(Vbias) i(Vcomparators) v(xramp_half.eight1_middle) v(xramp_half.eight1_steer)
 .save @n.xramp_half.xmeight1cascode.nsg13_lv_pmos[ids] @n.xramp_half.xmeight1cascode.nsg13_lv_pmos[vdss]
 .tran 2n 5.6u
 
@@ -356,27 +347,13 @@ XCout15_above out15_above 0 cparasitic c=10f
 .meas tran slope10_v_per_us param='0.2/(stop10-start10)*1e-6'
 .meas tran slope_ratio param='slope8_v_per_us/slope10_v_per_us'
 
-* measure the buffer's offset across the stored span
-* The top level is the stored top plus 50 mV, 0.47 V at slow to 0.64 V at fast.
-.meas tran enable_peak max v(ramp_half) from=0.1u to=0.3u
-.meas tran enable_peak_mv param='enable_peak*1e3'
-.meas tran reset_out find v(ramp_half) at=0.29u
-.meas tran reset_out_mv param='reset_out*1e3'
-.meas tran out_bottom find v(ramp_half) when v(hold_half)=0.1 rise=1
-.meas tran offset_bottom_mv param='(out_bottom-0.1)*1e3'
-.meas tran out_middle find v(ramp_half) when v(hold_half)=0.3 rise=1
-.meas tran offset_middle_mv param='(out_middle-0.3)*1e3'
-.meas tran out_top find v(ramp_half) when v(hold_half)='0.47+0.7*(vdd-1.08)' rise=1
-.meas tran offset_top_mv param='(out_top-0.47-0.7*(vdd-1.08))*1e3'
-.meas tran offset_span_mv param='max(abs(offset_bottom_mv-offset_middle_mv),abs(offset_top_mv-offset_middle_mv))'
-
 * measure cascode compliance at 0.65 V
-.meas tran unit_low find @n.xramp_half.xmeight1cascode.nsg13_lv_pmos[ids] when v(hold_half)=0.20 rise=1
-.meas tran unit_high find @n.xramp_half.xmeight1cascode.nsg13_lv_pmos[ids] when v(hold_half)=0.65 rise=1
+.meas tran unit_low find @n.xramp_half.xmeight1cascode.nsg13_lv_pmos[ids] when v(ramp_half)=0.20 rise=1 td=0.3u
+.meas tran unit_high find @n.xramp_half.xmeight1cascode.nsg13_lv_pmos[ids] when v(ramp_half)=0.65 rise=1 td=0.3u
 .meas tran unit_current_change_pct param='(unit_high/unit_low-1)*100'
-.meas tran cascode_source find v(xramp_half.eight1_middle) when v(hold_half)=0.65 rise=1
-.meas tran cascode_drain find v(xramp_half.eight1_steer) when v(hold_half)=0.65 rise=1
-.meas tran cascode_vdss find @n.xramp_half.xmeight1cascode.nsg13_lv_pmos[vdss] when v(hold_half)=0.65 rise=1
+.meas tran cascode_source find v(xramp_half.eight1_middle) when v(ramp_half)=0.65 rise=1 td=0.3u
+.meas tran cascode_drain find v(xramp_half.eight1_steer) when v(ramp_half)=0.65 rise=1 td=0.3u
+.meas tran cascode_vdss find @n.xramp_half.xmeight1cascode.nsg13_lv_pmos[vdss] when v(ramp_half)=0.65 rise=1 td=0.3u
 .meas tran cascode_margin_v param='cascode_source-cascode_drain-abs(cascode_vdss)'
 
 * measure supply currents
@@ -386,8 +363,4 @@ XCout15_above out15_above 0 cparasitic c=10f
 .meas tran comparators_mw param='-converting_comparator_current*vdd*1e3'
 .meas tran bias_ramp_current avg i(Vbias) from=0.3u to=2.1u
 .meas tran bias_ramp_mw param='-bias_ramp_current*vdd*1e3'
-.meas tran buffer_current avg i(Vbuffer) from=0.3u to=2.1u
-.meas tran buffer_ua param='-buffer_current*1e6'
-.meas tran buffer_idle_current avg i(Vbuffer) from=0.05u to=0.1u
-.meas tran buffer_idle_na param='-buffer_idle_current*1e9'
 .end

@@ -139,7 +139,7 @@ The whole channel was run on a clean clone and against records that its benches 
    * - T1 line offset
      - The settled line delay is -34 to +28 ps from one period at fast, tt -40 C and slow 85 C, so there is no lock figure there.
      - serious
-     - Not fixed. A fifth pump, steered with an idle node held by a buffer and its up current matched by a replica loop, settled 14.9 ps short at tt and 85 C and corrected only 0.087 of the error per cycle; it is recorded in the line's design notes and not used.
+     - Not fixed. Two more pumps, steered with an idle node held by a buffer and their up current matched by a replica loop, were built: the first settled 14.9 ps short at tt and 85 C and corrected only 0.087 of the error per cycle, the second settled within 10 ps at one of the six points. Both are recorded in the line's design notes and not used.
      - ``dll`` prints ``settle_error_ps`` at every point and sample, ``pump_charge`` the net charge per cycle at zero phase error from 0.5 to 0.9 V, split into the reset overlap and what follows. The lock row stays open.
    * - T2 capture too late
      - An inverter chain in strobe_control outlasts the newest enable at slow, so the captured word is empty for a third of the trigger phases.
@@ -174,8 +174,8 @@ The whole channel was run on a clean clone and against records that its benches 
    * - T8 one cell's code depends on the others
      - The top cells of a half-bottom, half-top record read 6 to 13 codes below a flat record at the top.
      - serious
-     - A two-stage Miller ramp buffer drives the comparators, so the ramp no longer slows as comparators flip (ramp bench: 0.04 to 0.5 % instead of 3.7 to 6.7 %). The shift that remains is in the held voltages themselves.
-     - Row ``top_cells_shift`` (``placement``, every corner), open: 10 codes at tt, from held voltages 11 mV low. A full-span step couples through the sink's drain overlap into its filtered gate and leaves the bus 8.6 mV low for about 200 ns (input buffer alone, tt); the fix is open.
+     - Not fixed. The cause was shown on the ramp bench (slope change 3.7 to 6.7 %, top cell 5 to 11 counts early). A ramp buffer cut that to 0.04 to 0.5 % on the block bench, but in the channel it raised the linearity at slow to 3.04 LSB and an operating point failed, so it is not used. Most of the channel's shift lies in the held voltages themselves.
+     - Row ``top_cells_shift`` (``placement``, every corner), open: 8 codes at tt without the buffer, with held voltages 11 mV low. A full-span step couples through the sink's drain overlap into its filtered gate and leaves the bus 8.6 mV low for about 200 ns (input buffer alone, tt); the fix is open.
    * - T9 array bench could not fail
      - Measured from the bus node, the bus capacitance divides out.
      - serious

@@ -25,8 +25,7 @@ Xcmp12 cell12 ramp icmp conv_en cmp12 vdd vss comparator
 Xcmp13 cell13 ramp icmp conv_en cmp13 vdd vss comparator
 Xcmp14 cell14 ramp icmp conv_en cmp14 vdd vss comparator
 Xcmp15 cell15 ramp icmp conv_en cmp15 vdd vss comparator
-Xramp iramp ramp_rst range10 ramp_hold vdd vss ramp_gen
-Xramp_buffer ramp_hold ramp icmp conv_en vdd vss ramp_buffer
+Xramp iramp ramp_rst range10 ramp vdd vss ramp_gen
 
 * strobe
 Xcontrol arm trigger rst_n clk_ref line_en en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 run clk_line hold captured0 captured1 captured2 captured3 captured4 captured5 captured6 captured7 captured8 captured9 captured10 captured11 captured12 captured13 captured14 captured15 stop_late vdd vss strobe_control

@@ -60,6 +60,6 @@ XMten1todump vss range ten1_steer vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68
 XMresettop ramp reset reset_stack vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; under 5 mV across the stack at 1 uA while reset
 XMresetbottom reset_stack reset vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMresetguard reset_stack reset vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; reverses the top device's Vgs
-XChold ramp vss cap_cmim w=36u l=36u  ; 1.94 pF, with the ramp buffer's input gives about 0.54 V/us at 1 uA
+XChold ramp vss cap_cmim w=34u l=34u  ; 1.73 pF, plus 0.25 pF of comparator inputs gives 0.5 V/us at 1 uA
 
 .ends ramp_gen

@@ -55,3 +55,4 @@ The pump bench (`bench/pump_charge.sp`) drives both detector inputs from one clo
 | Widening the up mirror to 24 um raised the offset to 65 ps. | The tail charge of the PMOS source node grew with its gate area. | Back to 8 um, with a 15 fF capacitor on the NMOS source node so both tail charges match. |
 | With 8 um and 15 fF the settled delay was 7 to 15 ps long at slow and 55 ps long at slow and 85 C, and 10 to 18 ps short at fast. | At slow and 85 C the loop locks at 0.78 V, where the up source and its 4 um switch run out of headroom on 1.08 V; at fast the tail charges no longer cancel. | 16 um mirror, 8 um up switch and 26 fF on the NMOS source node. Slow at -40 C now settles within 2 ps, but fast settles 12 to 34 ps short and slow at 85 C 28 ps long, so the lock row stays open (see the pending list). |
 | A fifth pump, built on current steering, settled 14.9 ps short at tt and 85 C and corrected only 0.087 of the error per cycle, with 6.3 ps of ripple (dll, tt 85 C); its net charge per cycle at zero phase error was +0.4 fC at tt, -0.66 to -7.0 fC at slow and -2.8 fC at fast (pump_charge). Each current was steered by transmission gates to vctl or to an idle node held by a unity-gain buffer, and the up current was matched to the down current at the actual vctl by a replica branch and an amplifier. | The matching amplifier slewed its 2 pF gate node on 12 uA tails, so the up current lagged every move of vctl for tens of cycles; the idle buffer's offset moved by 28 mV over the control range, and each switch moved about 0.1 fC per mV; above 0.8 V at slow the up source ran out of headroom; the detector's reset pulse stayed at 150 to 330 ps. | Not used. The channel keeps the source-switched pump, and the lock row stays open. |
+| A sixth pump kept the steering and fed its up source from a second copy of the down sink, trimmed by the replica amplifier, with a two-stage idle buffer (offset under 3.5 mV) and a clear taken from the set nodes (reset pulse 98 to 224 ps). It settled -34.7 and -20.7 ps at tt (-40 and 85 C), -9.4 and +12.6 ps at slow, +16.4 and +18.3 ps at fast (dll, each point, no mismatch samples), within 10 ps at one point only, and each dll run took 750 to 909 CPU s. | The steering transmission gates conduct only in the slow tails of their gate swings, and the up and down source nodes sit 50 to 70 mV either side of vctl, so the two currents switch at different instants; the net charge at zero phase error stays at -3.7 to +2.2 fC over the control range at tt (pump_charge, tt). | Not used. Steering whose switching instant is set by complementary gates crossing, not by thresholds near the rails, is the next step. |

@@ -4,9 +4,9 @@
 
 The pin vin drives an NMOS source follower (240 um / 0.13 um, 24 fingers) onto the bus. Its sink is a 600 um / 0.5 um NMOS mirrored 200:1 from the 10 uA that bias_gen sources into ibias. The sink gate is filtered by 52 kohm of rppd and 4 pF of cap_cmim, which together with about 3 pF of sink gate put the corner near 0.4 MHz. A 200 um series switch in the sink source cuts the 2 mA while converting, and a matching 1 um switch in the diode leg keeps the mirror ratio. A 12 um holding sink of about 40 uA stays on.
 
-While converting, an rppd divider powered through a PMOS switch sets a small clamp follower gate near 0.75 x vdd, so the bus is held near mid-span even if vin leaves the span. While recording, the divider is unpowered and the clamp gate sits at vss. The conv input passes through one inverter (recording, high while recording) before it touches any analog device.
+While converting, a 160 um PMOS in the follower's drain is off, so a pin driven above the span cannot lift the bus under the held switches (hold_droop: a held cell moves at most 0.005 mV more with the pin at 0 V or vdd than at mid-span, at every corner). While recording it drops about 40 mV at 2 mA. An rppd divider powered through a PMOS switch sets a small clamp follower gate near 0.75 x vdd, so the bus is held near mid-span even if vin leaves the span. While recording, the divider is unpowered and the clamp gate sits at vss. The conv input passes through one inverter (recording, high while recording) before it touches any analog device.
 
-sca_array holds 16 separate cells. Each is a 7 um / 0.13 um NMOS (two fingers, shared drain on the bus) with a boosted gate, a 1 um / 0.13 um PMOS, and 150 fF of cap_cmim to vss. A dummy cell with its switches held off sits at each end. The bus wire inside the array is loaded with 60 fF of cparasitic.
+sca_array holds 16 separate cells. Each is a 7 um / 0.13 um NMOS (two fingers, shared drain on the bus) with a boosted gate, a 1 um / 0.13 um PMOS, and 150 fF of cap_cmim to vss. A dummy cell with its switches held off sits at each end. The array is drawn (see the notes on the sampling cell array layout), and every bench simulates its extraction, in which the bus wiring carries 97 fF, more than the 60 fF that the schematic once estimated.
 
 ## Ports
 
@@ -92,6 +92,7 @@ Every run took well under a CPU minute: bandwidth 6 to 12 s for both temperature
 - Recording power at tt is 2.66 mW against 2.4 mW, because the follower current rises from 1.95 to 2.28 mA over the span with the sink's output conductance.
 - One operating point still falls back to a transient operating point in the bandwidth and noise benches at slow, 85 C, and in buffer_dc at tt. The figures agree with those of the earlier runs whose operating point converged directly.
 - Pedestal and channel charge, slewing on a 300 ps edge, hold droop while converting and mismatch were not simulated here.
+- A full-span step at the pin leaves the bus 8.6 mV low 1 ns later, and it recovers only over about 200 ns (the buffer alone at tt, against the same buffer with its sink gate held by a source). The step couples through the sink's drain overlap, about 180 fF on a 600 um device, into the sink gate, which the 52 kohm and 4 pF filter holds only at low frequency. A 16 pF filter capacitor still leaves 2.9 mV. This is what the placement bench sees as a code shift after a step and as instants that run off the grid on a ramp, and it is open.
 
 ## Design failures met
 
