@@ -18,9 +18,14 @@ class MeasureError(Exception):
     pass
 
 
-def read_waveforms(path):
+def read_rows(path):
+    """Number rows of a wrdata file, skipping the one header line that wr_vecnames writes."""
     rows = []
-    with open(path) as handle:
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    with handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
             if not fields:
@@ -28,10 +33,14 @@ def read_waveforms(path):
             try:
                 rows.append([float(field) for field in fields])
             except ValueError:
-                # Skip the one header line that wr_vecnames writes.
                 if number == 1 and not rows:
                     continue
                 raise MeasureError(f"{path}:{number}: not a number row")
+    return rows
+
+
+def read_waveforms(path):
+    rows = read_rows(path)
     if len(rows) < 3:
         raise MeasureError(f"{path}: too few samples")
     widths = {len(row) for row in rows}
@@ -56,22 +65,7 @@ def read_waveforms(path):
 
 def read_pair(path):
     """Time and two columns (reference and feedback tap) of a wrdata file."""
-    rows = []
-    try:
-        handle = open(path)
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
-    with handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                if number == 1 and not rows:
-                    continue
-                raise MeasureError(f"{path}:{number}: not a number row")
+    rows = read_rows(path)
     if len(rows) < 3 or {len(row) for row in rows} not in ({3}, {4}):
         raise MeasureError(f"{path}: expected time and two taps in every row")
     data = np.array(rows)
