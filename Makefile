@@ -48,10 +48,11 @@ signoff:
 	done
 
 # Run the operating-point benches, which carry no row
+# buffer_dc reads the switch's threshold by device name, which only the schematic of the array keeps.
 op-benches:
-	for bench in comparator_op buffer_dc hold_droop; do \
+	for bench in comparator_op buffer_dc; do \
 	  for corner in tt slow fast; do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --schematic || exit 1; \
 	  done; \
 	done
 

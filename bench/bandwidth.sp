@@ -139,13 +139,6 @@ meas ac bw_top_hz when cell_gain=$&edge fall=1
 let bw_top_mhz = bw_top_hz / 1e6
 print bw_top_mhz
 
-* take switch overdrive at the top
-op
-let overdrive_top_v = v(ng1) - v(cell1) - @n.xarray.xmn1.nsg13_lv_nmos[vth]
-let ron_top_ohm = 1 / @n.xarray.xmn1.nsg13_lv_nmos[gds]
-
-print overdrive_top_v ron_top_ohm
-
 * report lowest of the three
 let lower = ac1.bw_bottom_mhz
 let lower = (ac2.bw_middle_mhz lt lower) * ac2.bw_middle_mhz + (ac2.bw_middle_mhz ge lower) * lower

@@ -94,24 +94,8 @@ noise v(cell1) vpin dec 20 1e3 1e11 1
 * sum contributions in quadrature
 setplot noise2
 let noise_mv = 1000 * onoise_total
-let power_switch = 0
-let power_switch = power_switch + onoise_total_n.xarray.xmn0.nsg13_lv_nmos_idid^2
-let power_switch = power_switch + onoise_total_n.xarray.xmn0.nsg13_lv_nmos_flicker^2
-let power_switch = power_switch + onoise_total_n.xarray.xmp0.nsg13_lv_pmos_idid^2
-let power_switch = power_switch + onoise_total_n.xarray.xmp0.nsg13_lv_pmos_flicker^2
-let power_switch = power_switch + onoise_total_n.xarray.xmn1.nsg13_lv_nmos_idid^2
-let power_switch = power_switch + onoise_total_n.xarray.xmn1.nsg13_lv_nmos_flicker^2
-let power_switch = power_switch + onoise_total_n.xarray.xmp1.nsg13_lv_pmos_idid^2
-let power_switch = power_switch + onoise_total_n.xarray.xmp1.nsg13_lv_pmos_flicker^2
-let power_switch = power_switch + onoise_total_n.xarray.xmn2.nsg13_lv_nmos_idid^2
-let power_switch = power_switch + onoise_total_n.xarray.xmn2.nsg13_lv_nmos_flicker^2
-let power_switch = power_switch + onoise_total_n.xarray.xmp2.nsg13_lv_pmos_idid^2
-let power_switch = power_switch + onoise_total_n.xarray.xmp2.nsg13_lv_pmos_flicker^2
-let power_switch = power_switch + onoise_total_n.xarray.xmn3.nsg13_lv_nmos_idid^2
-let power_switch = power_switch + onoise_total_n.xarray.xmn3.nsg13_lv_nmos_flicker^2
-let power_switch = power_switch + onoise_total_n.xarray.xmp3.nsg13_lv_pmos_idid^2
-let power_switch = power_switch + onoise_total_n.xarray.xmp3.nsg13_lv_pmos_flicker^2
-let noise_switch_mv = 1000 * sqrt(power_switch)
+* The array is simulated from its extraction, whose devices are renumbered, so the switches'
+* share is left in noise_rest_mv with the kT/C of the cells.
 let power_follower = 0
 let power_follower = power_follower + onoise_total_n.xbuffer.xmfollower.nsg13_lv_nmos_idid^2
 let power_follower = power_follower + onoise_total_n.xbuffer.xmfollower.nsg13_lv_nmos_flicker^2
@@ -149,8 +133,8 @@ let power_bias_gen = power_bias_gen + onoise_total_n.xbias.xmbufferdiode.nsg13_l
 let power_bias_gen = power_bias_gen + onoise_total_n.xbias.xmbufferout.nsg13_lv_pmos_idid^2
 let power_bias_gen = power_bias_gen + onoise_total_n.xbias.xmbufferout.nsg13_lv_pmos_flicker^2
 let noise_bias_gen_mv = 1000 * sqrt(power_bias_gen)
-let noise_rest_mv = 1000 * sqrt(abs(onoise_total^2 - power_switch - power_follower - power_sink - power_bias - power_bias_gen))
-print noise_mv noise_switch_mv noise_follower_mv noise_sink_mv noise_bias_mv noise_bias_gen_mv noise_rest_mv
+let noise_rest_mv = 1000 * sqrt(abs(onoise_total^2 - power_follower - power_sink - power_bias - power_bias_gen))
+print noise_mv noise_follower_mv noise_sink_mv noise_bias_mv noise_bias_gen_mv noise_rest_mv
 .endc
 
 .end

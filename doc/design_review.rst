@@ -22,7 +22,7 @@ First review
      - At slow and -40 C a 1.08 V gate leaves the switch with no overdrive at the top of the stored span.
      - serious
      - Short switch NMOS (7 um by 0.13 um) whose gate is bootstrapped to 1.20 to 1.26 vdd while tracking; 1.58 V gate to bulk at fast.
-     - ``bandwidth`` at slow at -40 and 85 C with the pin at the bottom, middle and top (``bw_bottom_mhz``, ``bw_middle_mhz``, ``bw_top_mhz``) and ``overdrive_top_v`` at every corner; ``dll`` prints ``boost_max_v``.
+     - ``bandwidth`` at slow at -40 and 85 C with the pin at the bottom, middle and top (``bw_bottom_mhz``, ``bw_middle_mhz``, ``bw_top_mhz``); ``buffer_dc`` prints ``overdrive_top_v`` at every corner (``make op-benches``, with the schematic of the array, since the extraction renumbers its devices); ``dll`` prints ``boost_max_v``.
    * - R2 pair range
      - A long follower puts the stored top above the PMOS pair's input range at slow.
      - serious

@@ -39,7 +39,7 @@ def main(argv):
     axis.plot(times, [row[3] for row in rows], "s:", label="pulse, pedestal corrected")
     axis.set_xlabel("sample instant from the oldest cell (ns)")
     axis.set_ylabel("8-bit code (counts)")
-    axis.set_title("300 ps-rise pulse, typical corner, schematic")
+    axis.set_title("300 ps-rise pulse, typical corner, schematic with the extracted array")
     axis.grid(True, alpha=0.4)
     axis.legend(fontsize=8)
     figure.tight_layout()

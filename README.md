@@ -18,23 +18,24 @@ What sets the channel apart is its strobe. Every window opens on tap k and close
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads (cparasitic); none is extracted, because the cell array is not drawn yet, and the model is not built yet. Each was made by `signoff sim signoff/presto_strobe.toml BENCH --corner CORNER` on the named bench; the datasheet lists every corner and the CPU time of each run.
+Every block is simulated from its schematic with junction areas and estimated wire loads (cparasitic), except the cell array, which is drawn and simulated from its capacitance extraction in every bench. The model is not built yet. Each figure below comes from the sign-off run of `signoff/presto_strobe.toml` (run once by CI on a clean clone) on the named bench; the datasheet lists every corner and the CPU time of each run.
 
 | Figure | Value | Limit | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Recorded pulse width error | 1.48 ps | at most 25 ps | tt | schematic | pulse, tt |
-| INL of a slow ramp after pedestal subtraction | 1.16 to 1.86 LSB | at most 3 LSB | all | schematic | linearity, all corners |
-| Converted cells | 16 | 16 | all | schematic | linearity, all corners |
-| Bandwidth, pin to cell | 1753 MHz | at least 800 MHz | slow, 85 C | schematic | bandwidth, slow |
-| Pedestal spread, mismatch samples | 1.09 to 2.25 mV | at most 6 mV | tt | schematic | pedestal, tt |
-| Strobe rms from the 250 ps grid | 1.7 to 10.2 ps | at most 12 ps | all, both temperatures | schematic | dll, all corners |
-| Lock from reset | 15 to 21 cycles where declared | at most 200 cycles | not met at fast, tt -40 C, slow 85 C | schematic | dll, all corners |
-| Slope ratio, 8-bit over 10-bit | 3.997 to 4.002 | 3.92 to 4.08 | all | schematic | ramp, all corners |
-| Stored-sample noise (.noise estimate) | 0.171 to 0.186 mV | at most 0.35 mV | all, 85 C | schematic | noise, all corners |
-| Average power, one record and one 8-bit conversion | 0.589 mW | at most 3.5 mW | tt | schematic | power, tt |
-| Logic bench | 0 failures in 1683 checks | 0 | | RTL | logic |
+| Recorded pulse width error | 0.86 ps | at most 25 ps | tt | schematic, extracted array | pulse, tt |
+| INL of a slow ramp after pedestal subtraction | 1.94 to 2.35 LSB | at most 3 LSB | all | schematic, extracted array | linearity, all corners |
+| Converted cells | 16 | 16 | all | schematic, extracted array | linearity, all corners |
+| Bandwidth, pin to cell | 1705 MHz | at least 800 MHz | slow, 85 C | schematic, extracted array | bandwidth, slow |
+| Pedestal spread, mismatch samples | 1.04 to 1.68 mV | at most 6 mV | tt | schematic, extracted array | pedestal, tt |
+| Strobe rms from the 250 ps grid | 2.1 to 10.2 ps | at most 12 ps | all, both temperatures, and 5 samples | schematic, extracted array | dll, all corners |
+| Lock from reset | 15 to 20 cycles where declared | at most 200 cycles | not met at fast, tt -40 C, slow 85 C | schematic | dll, all corners |
+| Slope ratio, 8-bit over 10-bit | 3.980 to 3.992 | 3.92 to 4.08 | all | schematic | ramp, all corners |
+| Stored-sample noise (.noise estimate) | 0.169 to 0.183 mV | at most 0.35 mV | all, 85 C | schematic, extracted array | noise, all corners |
+| Average power, one record and one 8-bit conversion | 0.581 mW | at most 3.5 mW | tt | schematic, extracted array | power, tt |
+| Logic bench | 0 failures in 1732 checks | 0 | | RTL | logic |
+| Drawn array, tracking bandwidth to the farthest cell | 1802 MHz | at least 800 MHz | slow, 85 C | extracted | tracking, slow (`signoff/sca_array.toml`) |
 
-The figures come from the sign-off run of this configuration; the lock row is not met and stands in `signoff/pending` with the rest of what is open. The channel's record of the 300 ps-rise pulse at typical (the pulse bench of the same sign-off run) reads as a designer expects: the line starts from the searched lock voltage, the windows run for four turns, the trigger stops the record on cell 6, the conversion ends after 1.1 us, and the 16 codes read back in order from the oldest cell:
+The rows of the project's own, each guarding a repair, are in the datasheet: the trigger index over the phases that once failed, a held cell with the pin at a rail, a trigger 2 ns after arm, and two that are not met, each cell's instant at the pin and the top cells after a step. The channel's record of the 300 ps-rise pulse at typical reads as a designer expects: the line starts from the searched lock voltage, the windows run for four turns, the trigger stops the record, the conversion ends after about 1.1 us, and the 16 codes read back in order from the oldest cell (the plot is made by `scripts/plot_pulse.py` from the pulse run of the sign-off):
 
 ![Pulse record at typical](doc/pulse_tt.png)
 
@@ -57,7 +58,7 @@ The project needs these on the machine:
 | `make test` | Builds the logic and draws the cell array, runs the project's own tests with pytest, then `signoff run` on every configuration in `signoff/`. |
 | `make layout` | Draws the cell array into `build/layout/sca_array.gds` with the kit's PCells (needs `PYTHON_EXE`, the Python that holds the klayout module). |
 | `make logic-bench` | Runs the self-checking bench of the conversion control in Icarus. |
-| `make op-benches` | Runs the operating-point benches (comparator_op, buffer_dc, hold_droop), which carry no row, at every corner. |
+| `make op-benches` | Runs the operating-point benches (comparator_op, buffer_dc), which carry no row, at every corner with the schematic of the array. |
 | `make trigger-sweep` | Steps the trigger across one tap interval in 10 ps steps at tt, slow and fast. |
 | `make crossed-corners` | Runs each block's shortest bench once at the crossed corners, outside sign-off. |
 

@@ -33,11 +33,11 @@ The bandwidth and noise rows add their own temperatures. The buffer_dc bench run
 
 | Bench | What it prints |
 |---|---|
-| bandwidth | bw_mhz (lowest of bw_bottom_mhz, bw_middle_mhz, bw_top_mhz), gain, bus_cap_ff, cell_cap_ff, overdrive_top_v, ron_top_ohm |
+| bandwidth | bw_mhz (lowest of bw_bottom_mhz, bw_middle_mhz, bw_top_mhz), gain, bus_cap_ff, cell_cap_ff |
 | noise | noise_mv and the switch, follower, sink and bias contributions, plus what is left over (noise_rest_mv) |
 | buffer_dc | stored bottom and top, gain, follower Vgs and current at both ends, sink Vdsat and margin, recording and converting power, clamp_v |
 
-The bandwidth is the -3 dB point of v(cell1)/v(vin), normalised to its value at 1 MHz. The capacitances come from the imaginary part of the admittance at 100 MHz, taken with a 1 A AC current into the bus or the cell. overdrive_top_v is the boosted gate less the cell voltage less the PSP vth of the cell 1 switch, which includes body effect. noise_mv is ngspice's integrated output noise from 1 kHz to 100 GHz. Note that ngspice 45 reports the integrated noise in V rms, not V squared, so no square root is taken. The groups are root sums of squares of the per-source entries (idid and flicker for MOS, the four thermal and 1/f entries for rppd). The per-device totals that ngspice prints for OSDI devices do not agree with their own parts and are not used.
+The bandwidth is the -3 dB point of v(cell1)/v(vin), normalised to its value at 1 MHz. The capacitances come from the imaginary part of the admittance at 100 MHz, taken with a 1 A AC current into the bus or the cell. The array is simulated from its extraction, whose devices are renumbered, so the bandwidth bench no longer prints the switch overdrive and on-resistance, and the noise bench leaves the switches' share in noise_rest_mv; the figures for them in the table below come from runs with the array's schematic, and buffer_dc prints overdrive_top_v with it (`make op-benches`). noise_mv is ngspice's integrated output noise from 1 kHz to 100 GHz. Note that ngspice 45 reports the integrated noise in V rms, not V squared, so no square root is taken. The groups are root sums of squares of the per-source entries (idid and flicker for MOS, the four thermal and 1/f entries for rppd). The per-device totals that ngspice prints for OSDI devices do not agree with their own parts and are not used.
 
 ## Results
 
