@@ -145,7 +145,7 @@ The whole channel was run on a clean clone and against records that its benches 
      - An inverter chain in strobe_control outlasts the newest enable at slow, so the captured word is empty for a third of the trigger phases.
      - serious
      - The capture is timed by three delay_stage cells on vctl, each loaded as a tap is, so it follows the line at every corner.
-     - Row ``trigger_index`` (``trigger_phases``, the five phases that failed, every corner): no wrong index at slow and fast, 707 to 1131 ps of margin on both sides. ``make trigger-sweep`` runs every 10 ps phase.
+     - Row ``trigger_index`` (``trigger_phases``, the five phases that failed, every corner): no wrong index at tt, slow and fast, 701 to 1137 ps of margin on both sides. ``make trigger-sweep`` runs every 10 ps phase.
    * - T3 capitalised path
      - ngspice lowercases the d_cosim path, and a checkout under capitals runs with no logic.
      - serious

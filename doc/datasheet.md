@@ -71,8 +71,8 @@ Each guards a repair found at the review of the first landing. They are not lock
 | hold_vin_extremes, extra change of a held cell with the pin at a rail | at most 0.29 mV | 0.000 mV | 0.000 mV | 0.005 mV | hold_droop |
 | early_trigger_valid, valid after a trigger 2 ns after arm | 0 | 0 | 0 | 0 | early_trigger |
 | early_trigger_converted | 16 cells | 16 | 16 | 16 | early_trigger |
-| instants_at_pin, each cell's instant at the pin from the grid | at most 12 ps | 76.4 ps | 70.2 ps | INST_FAST | placement |
-| top_cells_shift, settled top cells after a step against a flat record | at most 1 code | 8 codes | 12 codes | SHIFT_FAST | placement |
+| instants_at_pin, each cell's instant at the pin from the grid | at most 12 ps | 76.4 ps | 70.2 ps | 83.0 ps | placement |
+| top_cells_shift, settled top cells after a step against a flat record | at most 1 code | 8 codes | 12 codes | 5 codes | placement |
 
 The last two rows are not met. A full-span step at the pin couples through the sink's drain overlap into the follower's filtered sink gate and leaves the bus several mV low for about 200 ns, so cells after a step read low, and on a one-turn ramp the instants run off the grid by a slope (see the notes on the sampling path). The comparators' own load on the ramp adds the conversion's share of the shift (ramp bench: the eight-bit slope changes by 3.7 to 6.7 % with the comparators' states).
 
@@ -119,7 +119,7 @@ One ngspice thread a run, as the benches report it (cpu_s) in the sign-off run.
 | linearity (lock search and two records) | 1060 s at tt, 941 s at slow, 1140 s at fast |
 | pedestal (lock search and one record, each sample) | 602 to 632 s |
 | power (lock search and one ten-turn record) | 785 s |
-| placement (lock search, two records and three short records, four of them side by side) | CPU_PLACEMENT |
+| placement (lock search, two records and three short records, four of them side by side) | 1530 to 1960 s |
 | early_trigger (lock search and one record) | 399 to 446 s |
 | trigger_phases (lock search and five phase runs, side by side) | 956 to 1120 s |
 | dll (lock from reset, strobe at lock, gated hold and 40-cycle restart) | 488 to 737 s, each corner and sample |
@@ -127,4 +127,4 @@ One ngspice thread a run, as the benches report it (cpu_s) in the sign-off run.
 | bandwidth, noise, ramp, hold_droop | 5 to 170 s each |
 | logic | 3 s |
 
-A whole-channel record costs 6 to 10 CPU minutes, over the 6 minutes that the plan allows, because about 1400 PSP devices are evaluated at every time point. The sign-off run took CI_MINUTES minutes on 8 cores, over the 30 minutes that the plan aims at and the 45 minutes that the work aimed at; the placement bench alone runs about 25 minutes at each corner.
+A whole-channel record costs 6 to 10 CPU minutes, over the 6 minutes that the plan allows, because about 1400 PSP devices are evaluated at every time point. The sign-off run took 56 minutes on 8 cores (its spec check 3364 s), over the 30 minutes that the plan aims at; the placement bench alone runs about 25 minutes at each corner.

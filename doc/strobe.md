@@ -49,7 +49,8 @@ These come from a scratch bench of one strobe_gate driving a 4 um switch; the dl
 
 | Corner | Wrong indices | Margin after the last transparent enable | Margin before the newest release | Run |
 |---|---|---|---|---|
-| slow | 0 of 5 | 707 ps | 1131 ps | trigger_phases, slow |
+| tt | 0 of 5 | 736 ps | 1137 ps | trigger_phases, tt |
+| slow | 0 of 5 | 701 ps | 1134 ps | trigger_phases, slow |
 | fast | 0 of 5 | 744 ps | 1108 ps | trigger_phases, fast |
 
 | Failure | Cause | Fix |
