@@ -148,16 +148,22 @@ def pwl_width_ps(rise_ps, top_ps, fall_ps):
     return top_ps + (rise_ps + fall_ps) / 2 / 0.8
 
 
+def split_lines(path, empty_reason):
+    """Fields of every non-blank line of a text file; a missing or empty file fails."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise MeasureError(f"{path} is empty{empty_reason}")
+    return lines
+
+
 def read_waves(path):
     """Read an ngspice wrdata file: a time column before every vector."""
     path = str(path)
-    try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if not rows:
-        raise MeasureError(f"{path} is empty")
+    rows = split_lines(path, "")
     width = len(rows[0])
     if width < 2 or width % 2:
         raise MeasureError(f"{path} has {width} columns, not time and value pairs")
@@ -225,13 +231,7 @@ def read_logic_log(path):
 
     Returns (time in s, {output: value}) in time order; a value holding x or z is None."""
     path = str(path)
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if not lines:
-        raise MeasureError(f"{path} is empty: the logic did not run")
+    lines = split_lines(path, ": the logic did not run")
     entries = []
     for number, fields in enumerate(lines, 1):
         if len(fields) != len(LOGIC_FIELDS) + 1 or not fields[0].isdigit():
