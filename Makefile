@@ -56,9 +56,9 @@ op-benches:
 	  done; \
 	done
 
-# Step the trigger across one tap interval at slow and fast
-trigger-sweep: rtl
-	for corner in slow fast; do \
+# Step the trigger across one tap interval at every corner
+trigger-sweep: rtl layout
+	for corner in tt slow fast; do \
 	  signoff sim bench/sweep/trigger_sweep.toml trigger_sweep --corner $$corner || exit 1; \
 	  cp build/signoff/trigger_sweep.sim.trigger_sweep/spec/trigger_sweep/$$corner/sweep.txt doc/trigger_sweep_$$corner.txt; \
 	done

@@ -93,6 +93,8 @@ Icell_probe 0 cell1 dc 0 ac 0
 .param pin=0.75
 
 .control
+* Let a fallback transient operating point run 200 us, because the sink gate settles over about 4 us
+optran 1 1 1 100n 200u 0
 save v(cell1) v(vin) v(bus)
 
 * sweep pin to cell at three levels

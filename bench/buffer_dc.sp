@@ -91,6 +91,8 @@ Xarray bus ng0 ng1 ng2 ng3 ng4 ng5 ng6 ng7 ng8 ng9 ng10 ng11 ng12 ng13 ng14 ng15
 .param pin=0.75
 
 .control
+* Let a fallback transient operating point run 200 us, because the sink gate settles over about 4 us
+optran 1 1 1 100n 200u 0
 set filetype=ascii
 
 * take operating points at both span ends

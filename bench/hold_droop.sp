@@ -80,6 +80,8 @@ XCcomparator15 cell15 0 cparasitic c=5f
 
 .save v(cell0) v(cell1) v(cell2) v(cell3) v(cell4) v(cell5) v(cell6) v(cell7) v(cell8) v(cell9) v(cell10) v(cell11) v(cell12) v(cell13) v(cell14) v(cell15) v(bus)
 .control
+* Let a fallback transient operating point run 200 us, because the sink gate settles over about 4 us
+optran 1 1 1 100n 200u 0
 * hold for the longest ten-bit conversion with the pin at mid-span, at 0 V and at vdd
 let cells = 16
 let change = vector(48)

@@ -89,6 +89,8 @@ Xarray bus ng0 ng1 ng2 ng3 ng4 ng5 ng6 ng7 ng8 ng9 ng10 ng11 ng12 ng13 ng14 ng15
 .param pin=0.90
 
 .control
+* Let a fallback transient operating point run 200 us, because the sink gate settles over about 4 us
+optran 1 1 1 100n 200u 0
 noise v(cell1) vpin dec 20 1e3 1e11 1
 
 * sum contributions in quadrature
@@ -122,6 +124,9 @@ let power_bias = power_bias + onoise_total_n.xbuffer.xmdiode.nsg13_lv_nmos_flick
 let power_bias = power_bias + onoise_total_n.xbuffer.xmdiode_switch.nsg13_lv_nmos_idid^2
 let power_bias = power_bias + onoise_total_n.xbuffer.xmdiode_switch.nsg13_lv_nmos_flicker^2
 let power_bias = power_bias + onoise_total_r.xbuffer.xcfilter.r1_thermal^2
+let power_bias = power_bias + onoise_total_n.xbuffer.xmgate_cap.nsg13_lv_nmos_igig^2
+let power_bias = power_bias + onoise_total_n.xbuffer.xmgate_cap.nsg13_lv_nmos_igs^2
+let power_bias = power_bias + onoise_total_n.xbuffer.xmgate_cap.nsg13_lv_nmos_igd^2
 let noise_bias_mv = 1000 * sqrt(power_bias)
 let power_bias_gen = 0
 let power_bias_gen = power_bias_gen + onoise_total_n.xbias.xmreference.nsg13_lv_nmos_idid^2

@@ -76,7 +76,7 @@ First review
    * - R12 bias noise
      - An 80:1 mirror from 10 uA adds about 0.17 mV at the cell.
      - moderate
-     - Sink gate filtered by 52 kohm of rppd and 4 pF of cap_cmim, near 0.4 MHz.
+     - Sink gate filtered by 10 kohm of rppd into 4 pF of cap_cmim and about 250 pF of NMOS gate, near 50 kHz.
      - ``noise`` prints the switch, follower, sink, filter and bias_gen contributions apart.
    * - R13 tiny ramp
      - A 3 mV ramp passes the linearity row whatever the conversion does.

@@ -18,7 +18,8 @@ PERIOD_NS = 4.0
 COUNT_PERIOD_NS = 2.0
 SPAN_BOTTOM = 0.75
 SPAN_TOP = 1.05
-LOCK_CYCLES = 3
+# Cycles from the locked start to arm
+LOCK_CYCLES = 2
 RECORD_TURNS = 4
 POWER_TURNS = 10
 CONVERSION_NS = 1350.0
@@ -44,7 +45,6 @@ PLACEMENT_LEVELS = (0.76, 0.90, 1.04)
 # Cells whose instant lies 850 ps or more after the step, where the follower has settled to 0.1 LSB
 SETTLED_POSITION = 11
 EARLY_TRIGGER_NS = 2.0
-HELD_LOCK_CYCLES = 2
 HELD_TURNS = 2
 
 
@@ -190,7 +190,7 @@ def line_deck(env, levels, vctl):
 .include {env.header}
 .include {env.netlist}
 {levels}
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12 klu
 Vdd vdd 0 {env.vdd}
 Vclock clock_source 0 {pwl([(0.0, 0.0), (1.0, 0.0), (1.0 + EDGE_NS, env.vdd)])}
 Rclock clock_source clock 50
@@ -354,7 +354,8 @@ def record_deck(env, levels, vctl, vin_points, timing, range10=0):
 .include {env.header}
 .include {env.netlist}
 {levels}
-.option method=gear reltol=1e-3 rshunt=1e11
+* Solve with KLU, which takes about a third less CPU than the default solver on the whole channel
+.option method=gear reltol=1e-3 rshunt=1e11 klu
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 
@@ -454,7 +455,7 @@ def held_voltages(figures):
 
 def held_timing():
     """A short record read at the cells: two cycles from the locked start and the two turns that its samples span."""
-    return Timing(HELD_TURNS, convert=False, lock_cycles=HELD_LOCK_CYCLES)
+    return Timing(HELD_TURNS, convert=False)
 
 
 def run_held(env, levels, vctl, name, vin_points):

@@ -23,7 +23,7 @@ def header(env, levels, shunt="1e12"):
     return f""".include {env.header}
 .include {env.netlist}
 {levels}
-.option method=gear reltol=1e-4 rshunt={shunt}
+.option method=gear reltol=1e-4 rshunt={shunt} klu
 """
 
 
@@ -94,7 +94,8 @@ def hold_deck(env, levels, vctl):
     stop = restart + RESTART_CYCLES * bench.PERIOD_NS
     points = bench.clock_points(env.vdd, 1.0, lock_ns, bench.PERIOD_NS)
     points += bench.clock_points(env.vdd, restart, stop, bench.PERIOD_NS)[1:]
-    hold = bench.pwl([(0, 0), (lock_ns, 0), (lock_ns + bench.EDGE_NS, env.vdd),
+    # Start the detector in reset, as after a gated hold, so the first compared edges are a pair
+    hold = bench.pwl([(0, env.vdd), (0.5, env.vdd), (0.5 + bench.EDGE_NS, 0), (lock_ns, 0), (lock_ns + bench.EDGE_NS, env.vdd),
                       (restart - 1.0, env.vdd), (restart - 1.0 + bench.EDGE_NS, 0)])
     return f"""* gated hold and restart
 {header(env, levels)}

@@ -197,6 +197,20 @@ def first_crossing(time, values, level, rising, after=None):
     raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4f}")
 
 
+def last_crossing(time, values, level, rising, after=None):
+    """Time of the last crossing of a level in a waveform after a time, by linear interpolation."""
+    found = None
+    for index in range(len(values) - 1):
+        if after is not None and time[index + 1] <= after:
+            continue
+        low, high = values[index], values[index + 1]
+        if (low < level <= high) if rising else (low > level >= high):
+            found = time[index] + (level - low) * (time[index + 1] - time[index]) / (high - low)
+    if found is None:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4f}")
+    return found
+
+
 def edge_lags_ps(time, source, follower, start, stop):
     """Delay of the rising and falling half-height points of a pulse from source to follower."""
     lags = []

@@ -29,7 +29,7 @@ def phase_deck(env, levels, vctl, phase_ps):
 .include {env.header}
 .include {env.netlist}
 {levels}
-.option method=gear reltol=1e-4 rshunt=1e9
+.option method=gear reltol=1e-4 rshunt=1e9 klu
 {bench.strobe_fixture(env, vctl, stop, trigger)}
 .save {" ".join(f"v(ng{k})" for k in range(16))} {" ".join(f"v(captured{k})" for k in range(16))} {ENABLES} v(run) v(xcontrol.capture)
 .tran 50p {stop:.2f}n
@@ -69,13 +69,23 @@ def encode_newest(word):
 
 
 def capture_margins_ps(time, enables, vdd, run_fall, capture, newest):
-    """Time from the last transparent enable falling to the capture, and from the capture to the newest enable's release."""
-    def fall_after(values):
-        return measure.first_crossing(time, values, vdd / 2, rising=False, after=run_fall - 0.05e-9)
+    """Time from the last transparent enable falling to the capture, and from the capture to the newest enable's release.
 
-    settled = max(fall_after(enables[(newest + offset) % 16]) for offset in range(1, TRANSPARENT_CELLS + 1))
-    released = fall_after(enables[newest])
+    Each enable's last fall is taken, because the newest can dip through vdd/2 for a few ps as run falls and recover."""
+    def final_fall(values):
+        return measure.last_crossing(time, values, vdd / 2, rising=False, after=run_fall - 0.05e-9)
+
+    settled = max(final_fall(enables[(newest + offset) % 16]) for offset in range(1, TRANSPARENT_CELLS + 1))
+    released = final_fall(enables[newest])
     return (capture - settled) * 1e12, (released - capture) * 1e12
+
+
+def newest_low_v(time, enables, run_fall, capture, newest):
+    """Lowest level of the newest enable between run falling and the capture."""
+    levels = [v for t, v in zip(time, enables[newest]) if run_fall <= t <= capture]
+    if not levels:
+        raise measure.MeasureError("no enable sample between run falling and the capture")
+    return min(levels)
 
 
 def run_phase(env, levels, vctl, phase_ps):
@@ -104,8 +114,10 @@ def read_phase(folder, figures, vdd, phase_ps, cpu=0.0):
         raise measure.MeasureError(f"phase {phase_ps} ps: the capture never closed")
     enable_time, enables = measure.read_waves(folder / "enables")
     before, after = capture_margins_ps(enable_time, enables, vdd, run_fall, figures["capture_fall"], newest)
+    low = newest_low_v(enable_time, enables, run_fall, figures["capture_fall"], newest)
     return {"phase_ps": phase_ps, "index": index, "newest": newest, "stray_gate_v": stray, "cpu_s": cpu,
-            "word": "".join(map(str, word)), "margin_before_ps": before, "margin_after_ps": after}
+            "word": "".join(map(str, word)), "margin_before_ps": before, "margin_after_ps": after,
+            "newest_low_v": low}
 
 
 def sweep(env, phases, workers):
@@ -118,7 +130,8 @@ def sweep(env, phases, workers):
         bench.progress(f"{env.corner} phase {result['phase_ps']:3d} ps: index {result['index']:2d}, "
                        f"newest written {result['newest']:2d}, first refused gate {result['stray_gate_v']:.3f} V, "
                        f"capture {result['margin_before_ps']:.0f} ps after the last transparent enable and "
-                       f"{result['margin_after_ps']:.0f} ps before the newest release, word {result['word']}")
+                       f"{result['margin_after_ps']:.0f} ps before the newest release, newest enable down to "
+                       f"{result['newest_low_v']:.3f} V before the capture, word {result['word']}")
     return results, cpu + sum(result["cpu_s"] for result in results)
 
 
@@ -127,10 +140,16 @@ def main(argv):
     parser.add_argument("--ci", action="store_true", help="the phases that once failed, at the corner signoff gives, as a bench")
     parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--step", type=int, default=STEP_PS, help="phase step in ps")
+    parser.add_argument("--phases", help="comma-separated phases in ps, in place of the whole sweep")
     parser.add_argument("--summarize", action="store_true", help="read the phase runs already in the folder")
     arguments = parser.parse_args(argv[1:])
     env = bench.Environment()
-    phases = CI_PHASES_PS if arguments.ci else tuple(range(0, 250, arguments.step))
+    if arguments.ci:
+        phases = CI_PHASES_PS
+    elif arguments.phases:
+        phases = tuple(int(phase) for phase in arguments.phases.split(","))
+    else:
+        phases = tuple(range(0, 250, arguments.step))
     try:
         if arguments.summarize:
             results = [read_phase(folder, measure.read_figures((folder / "phase.log").read_text()), env.vdd,
@@ -149,13 +168,14 @@ def main(argv):
     bench.report("stray_gate_max_v", max(result["stray_gate_v"] for result in results))
     bench.report("margin_before_min_ps", min(result["margin_before_ps"] for result in results))
     bench.report("margin_after_min_ps", min(result["margin_after_ps"] for result in results))
+    bench.report("newest_low_min_v", min(result["newest_low_v"] for result in results))
     bench.report("cpu_s", cpu, 3)
     (env.folder / "sweep.txt").write_text(
-        f"# written by scripts/trigger_sweep.py at corner {env.corner}, schematic\n"
-        "# phase_ps index newest stray_gate_v margin_before_ps margin_after_ps word"
+        f"# written by scripts/trigger_sweep.py at corner {env.corner}; blocks from their schematics, the array as signoff netlisted it (its extraction unless run with --schematic)\n"
+        "# phase_ps index newest stray_gate_v margin_before_ps margin_after_ps newest_low_v word"
         " (index -1: the captured word has no single leading edge)\n" + "".join(
             f"{r['phase_ps']} {r['index']} {r['newest']} {r['stray_gate_v']:.4f} {r['margin_before_ps']:.0f} "
-            f"{r['margin_after_ps']:.0f} {r['word']}\n" for r in results))
+            f"{r['margin_after_ps']:.0f} {r['newest_low_v']:.3f} {r['word']}\n" for r in results))
     return 0
 
 

@@ -4,7 +4,11 @@
 * hold loop at minimum delay in reset
 XMrp rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMreset vctl rstb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; charges 2 pF to vdd in a few ns
+* park reset stack's middle at vss
+* Out of reset the lower device's gate sits vdd - vctl above its source (vctl), so it does not leak while the loop holds.
+XMresettop rmid rstb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; with the lower device, as strong as one 4 um device, which charges 2 pF to vdd in a few ns
+XMreset vctl rstb rmid vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrpark rmid rstb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; sinks only the top device's leakage
 
 * hold control voltage
 * vctl drives the starving gates directly, so the line adds about 0.5 pF to this capacitor and no bias pole.

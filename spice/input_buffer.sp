@@ -12,8 +12,15 @@ XMdiode ibias ibias diode_source vss sg13_lv_nmos w=4.2u l=0.5u ng=1 as=1.428p a
 XMdiode_switch diode_source vdd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; always on, 1/200 of the sink switch so the mirror sees the same drop
 
 * filter sink gate
-XRfilter ibias sink_gate vss rppd w=0.5u l=100u b=0   ; about 50 kohm, with 4 pF plus about 3 pF of sink gates the corner is near 0.4 MHz
-XCfilter sink_gate vss cap_cmim w=52u l=52u   ; 4 pF so the filtered kT/C stays near 30 uV at the sink gate
+XRfilter ibias sink_gate vss rppd w=0.5u l=20u b=0   ; about 10 kohm, so the gate capacitor's leakage (up to about 70 nA at fast) drops under 1 mV
+XCfilter sink_gate vss cap_cmim w=52u l=52u   ; 4 pF, can be drawn above the gate capacitor
+
+* hold sink gate against bus steps
+* The sink's drain overlap (about 0.23 pF) pulls the gate by 1/25 of every bus move, and the
+* filter alone gave the charge back only over 200 ns. This capacitor cuts the pull to 1/1100.
+* At L = 1 um it keeps 90% of its capacitance at 3 GHz in the kit's non-quasi-static model
+* (rfmode=1), where 2 um keeps half.
+XMgate_cap vss sink_gate vss vss sg13_lv_nmos w=25000u l=1u ng=1250 as=4756p ad=4750p ps=25515.6u pd=25475u   ; about 250 pF at 10 fF/um2 (25000 um2 of gate), 0.24 mV step error at slow
 
 * follower, its drain cut while converting
 * With the drain open, a pin driven above the span while converting cannot lift the bus under

@@ -42,6 +42,8 @@ The lock deck loads each tap with 20 fF of cparasitic, not with the strobe gates
 
 The pump bench (`bench/pump_charge.sp`) drives both detector inputs from one clock through equal drivers, holds vctl with a source at 0.5 to 0.9 V, and integrates the current into vctl over one compared cycle. It prints the charge during the reset overlap (q_overlap_fc), the charge after the switches open (q_after_fc) and their sum (q_net_fc), which is the pump's static offset in charge. About 13 ps of settled line delay go with each fC. At tt the sum stays within -0.32 to -0.08 fC from 0.5 to 0.8 V, from overlap and tail charges of 3.6 to 8.9 fC that nearly cancel, and it reaches -2.6 fC at 0.9 V (pump_charge, tt).
 
+The hold bench (`bench/pump_hold.sp`) runs the pump and detector for four cycles at zero phase error from the corner's lock level (0.74, 0.63 and 0.57 V at slow, tt and fast), gates the clock, and holds vctl on its capacitor with the 16 stages on it for 8.2 us. It prints the change of vctl and each current into vctl averaged over the hold: the reset device, the up and down sources, and the gate leakage of the replica and the 32 starving devices. At fast the up source carries 13.6 nA (its open 8 um switch), the down source -2.9 nA and the starving gates -3.4 nA of gate tunnelling, so vctl rises 28 mV; at tt and slow it falls 4.2 and 2.9 mV, mostly from the down source node settling toward vctl and the gate leakage. The reset device is a stack of two with its middle node held at vss out of reset, which cut its 8.6 nA at fast to 0.13 nA (pump_hold, fast).
+
 ## Design failures
 
 | Failure | Cause | Fix |
@@ -56,3 +58,4 @@ The pump bench (`bench/pump_charge.sp`) drives both detector inputs from one clo
 | With 8 um and 15 fF the settled delay was 7 to 15 ps long at slow and 55 ps long at slow and 85 C, and 10 to 18 ps short at fast. | At slow and 85 C the loop locks at 0.78 V, where the up source and its 4 um switch run out of headroom on 1.08 V; at fast the tail charges no longer cancel. | 16 um mirror, 8 um up switch and 26 fF on the NMOS source node. Slow at -40 C now settles within 2 ps, but fast settles 12 to 34 ps short and slow at 85 C 28 ps long, so the lock row stays open (see the pending list). |
 | A fifth pump, built on current steering, settled 14.9 ps short at tt and 85 C and corrected only 0.087 of the error per cycle, with 6.3 ps of ripple (dll, tt 85 C); its net charge per cycle at zero phase error was +0.4 fC at tt, -0.66 to -7.0 fC at slow and -2.8 fC at fast (pump_charge). Each current was steered by transmission gates to vctl or to an idle node held by a unity-gain buffer, and the up current was matched to the down current at the actual vctl by a replica branch and an amplifier. | The matching amplifier slewed its 2 pF gate node on 12 uA tails, so the up current lagged every move of vctl for tens of cycles; the idle buffer's offset moved by 28 mV over the control range, and each switch moved about 0.1 fC per mV; above 0.8 V at slow the up source ran out of headroom; the detector's reset pulse stayed at 150 to 330 ps. | Not used. The channel keeps the source-switched pump, and the lock row stays open. |
 | A sixth pump kept the steering and fed its up source from a second copy of the down sink, trimmed by the replica amplifier, with a two-stage idle buffer (offset under 3.5 mV) and a clear taken from the set nodes (reset pulse 98 to 224 ps). It settled -34.7 and -20.7 ps at tt (-40 and 85 C), -9.4 and +12.6 ps at slow, +16.4 and +18.3 ps at fast (dll, each point, no mismatch samples), within 10 ps at one point only, and each dll run took 750 to 909 CPU s. | The steering transmission gates conduct only in the slow tails of their gate swings, and the up and down source nodes sit 50 to 70 mV either side of vctl, so the two currents switch at different instants; the net charge at zero phase error stays at -3.7 to +2.2 fC over the control range at tt (pump_charge, tt). | Not used. Steering whose switching instant is set by complementary gates crossing, not by thresholds near the rails, is the next step. |
+| Stacking the up and down source switches (each with its middle node parked at the far rail while off) cut the fast hold drift to -11 mV (pump_hold, fast), but moved the net charge per cycle at zero phase error at tt, -0.08 to -2.6 fC over 0.5 to 0.9 V, to +0.95 to -3.5 fC, and to +2.6 to +5.5 fC or -0.2 to -7.3 fC with the added devices driven by local inverters or widened (pump_charge, tt). | The added gates load upb and dn, which moves the detector's clear and the pulse widths by 8 to 22 ps, the parked middle node shares charge with the source node at each pulse, and the extra drop takes the up source's headroom at high vctl. | Not used; only the reset device is stacked. The up switch's leakage and the gate tunnelling of the starving devices remain. |

@@ -2,7 +2,7 @@
 
 ## Design
 
-The pin vin drives an NMOS source follower (240 um / 0.13 um, 24 fingers) onto the bus. Its sink is a 600 um / 0.5 um NMOS mirrored 200:1 from the 10 uA that bias_gen sources into ibias. The sink gate is filtered by 52 kohm of rppd and 4 pF of cap_cmim, which together with about 3 pF of sink gate put the corner near 0.4 MHz. A 200 um series switch in the sink source cuts the 2 mA while converting, and a matching 1 um switch in the diode leg keeps the mirror ratio. A 12 um holding sink of about 40 uA stays on.
+The pin vin drives an NMOS source follower (240 um / 0.13 um, 24 fingers) onto the bus. Its sink is a 600 um / 0.5 um NMOS mirrored 200:1 from the 10 uA that bias_gen sources into ibias. The sink gate is filtered by about 10 kohm of rppd into 4 pF of cap_cmim and a 25000 um² NMOS gate capacitor (about 250 pF, W 25000 um, L 1 um, 1250 fingers), which puts the corner near 50 kHz. The gate capacitor is there for the bus, not for noise: the sink's drain overlap (about 0.23 pF) pulls the gate by a share of every bus move, and with 7 pF on the gate a full-span step left the bus 9.2 mV low for hundreds of nanoseconds. With 255 pF the share is 1/1100. L is 1 um because a longer channel cannot recharge in time: in the kit's non-quasi-static model (rfmode=1) a 2 um device keeps only half its capacitance at 1 to 3 GHz, and a 1 um device keeps 90%. The gate leaks up to about 70 nA at fast, which is why the filter resistor is 10 kohm and not 52 kohm. The gate settles with a time constant of about 4 us, so the benches of the buffer give ngspice's fallback transient operating point 200 us (optran in their control sections), where the default 10 us left the gate 19 mV off. A 200 um series switch in the sink source cuts the 2 mA while converting, and a matching 1 um switch in the diode leg keeps the mirror ratio. A 12 um holding sink of about 40 uA stays on.
 
 While converting, a 160 um PMOS in the follower's drain is off, so a pin driven above the span cannot lift the bus under the held switches (hold_droop: a held cell moves at most 0.005 mV more with the pin at 0 V or vdd than at mid-span, at every corner). While recording it drops about 40 mV at 2 mA. An rppd divider powered through a PMOS switch sets a small clamp follower gate near 0.75 x vdd, so the bus is held near mid-span even if vin leaves the span. While recording, the divider is unpowered and the clamp gate sits at vss. The conv input passes through one inverter (recording, high while recording) before it touches any analog device.
 
@@ -36,6 +36,7 @@ The bandwidth and noise rows add their own temperatures. The buffer_dc bench run
 | bandwidth | bw_mhz (lowest of bw_bottom_mhz, bw_middle_mhz, bw_top_mhz), gain, bus_cap_ff, cell_cap_ff |
 | noise | noise_mv and the switch, follower, sink and bias contributions, plus what is left over (noise_rest_mv) |
 | buffer_dc | stored bottom and top, gain, follower Vgs and current at both ends, sink Vdsat and margin, recording and converting power, clamp_v |
+| buffer_step | bus error against the settled level 1, 2 and 4 ns after full-span steps up and down (step_error_mv, the worst), and the change of the bus's lag over a 4 ns pin ramp from 0.76 to 1.04 V (ramp_lag_change_mv, ramp_lag_change_ps) |
 
 The bandwidth is the -3 dB point of v(cell1)/v(vin), normalised to its value at 1 MHz. The capacitances come from the imaginary part of the admittance at 100 MHz, taken with a 1 A AC current into the bus or the cell. The array is simulated from its extraction, whose devices are renumbered, so the bandwidth bench no longer prints the switch overdrive and on-resistance, and the noise bench leaves the switches' share in noise_rest_mv; the figures for them in the table below come from runs with the array's schematic, and buffer_dc prints overdrive_top_v with it (`make op-benches`). noise_mv is ngspice's integrated output noise from 1 kHz to 100 GHz. Note that ngspice 45 reports the integrated noise in V rms, not V squared, so no square root is taken. The groups are root sums of squares of the per-source entries (idid and flicker for MOS, the four thermal and 1/f entries for rppd). The per-device totals that ngspice prints for OSDI devices do not agree with their own parts and are not used.
 
@@ -84,6 +85,18 @@ These come from the buffer_dc bench at each corner. The powers count the input_b
 
 Every run took well under a CPU minute: bandwidth 6 to 12 s for both temperatures, noise 2 to 4 s, buffer_dc 8 to 12 s.
 
+### Steps and ramps
+
+These come from the buffer_step bench (bias_gen and the extracted array) at each corner, with the old gate filter (52 kohm, 4 pF) and the present one. Each step starts from its own operating point, and the settled levels are operating points at the final pin level. The bench stops with an error if a transient does not start at its operating point.
+
+| Figure | tt old | tt | slow old | slow | fast old | fast |
+|---|---|---|---|---|---|---|
+| step_error_mv | 9.22 | 0.230 | 9.23 | 0.240 | 9.13 | 0.212 |
+| ramp_lag_change_mv | 6.45 | -0.010 | 6.39 | -0.037 | 6.43 | 0.017 |
+| ramp_lag_change_ps | 109 | -0.2 | 108 | -0.6 | 109 | 0.3 |
+
+The error stays within 0.01 mV from 1 to 4 ns after the step. It falls back over the 4 us of the filter, far longer than a record. With the old filter, buffer_dc measured the top of the span 120 ns after a step, so its gain (0.82) and recording power carried the same error. The present figures are 0.842 to 0.848 and 2.15 to 3.04 mW. The small-signal gain in the bandwidth bench rose from 0.81 to 0.82 to 0.84 to 0.85, since the sink gate no longer follows the bus above 0.4 MHz. The bandwidth figures fell by 1 to 3.5% only because that gain at 1 MHz, the reference of the -3 dB point, rose. The response itself is higher at every frequency above 100 kHz (0.596 against 0.608 at 1.6 GHz at slow, 85 C, top of the span).
+
 ## Not met
 
 - Follower gain is 0.82 to 0.83 against the 0.85 budget at every corner. Body effect alone costs about 10% (the ideal-sink gain was 0.88), and the sink output conductance (1.1 to 1.5 mS at 2 mA, much the same at L from 0.25 to 1 um) costs the rest. A cascoded sink has no headroom above the 0.17 V stored bottom at slow. The gain is the same for every cell, since the follower is shared.
@@ -92,7 +105,7 @@ Every run took well under a CPU minute: bandwidth 6 to 12 s for both temperature
 - Recording power at tt is 2.66 mW against 2.4 mW, because the follower current rises from 1.95 to 2.28 mA over the span with the sink's output conductance.
 - One operating point still falls back to a transient operating point in the bandwidth and noise benches at slow, 85 C, and in buffer_dc at tt. The figures agree with those of the earlier runs whose operating point converged directly.
 - Pedestal and channel charge, slewing on a 300 ps edge, hold droop while converting and mismatch were not simulated here.
-- A full-span step at the pin leaves the bus 8.6 mV low 1 ns later, and it recovers only over about 200 ns (the buffer alone at tt, against the same buffer with its sink gate held by a source). The step couples through the sink's drain overlap, about 180 fF on a 600 um device, into the sink gate, which the 52 kohm and 4 pF filter holds only at low frequency. A 16 pF filter capacitor still leaves 2.9 mV. This is what the placement bench sees as a code shift after a step and as instants that run off the grid on a ramp, and it is open.
+- The gate capacitor was checked on the buffer's own benches only. The placement, linearity, pedestal and pulse benches have not been run with it.
 
 ## Design failures met
 
@@ -103,4 +116,9 @@ Every run took well under a CPU minute: bandwidth 6 to 12 s for both temperature
 | Follower Vgs 0.645 V at slow with 160 um / 0.13 um | threshold too high at that width | widened to 240 um at 0.13 um, Vgs 0.58 to 0.62 V (a 0.18 um follower lowers the threshold in this kit and put Vgs under 0.55 V at the bottom) |
 | R_on 399 ohm at slow, 85 C with a 6 um switch | mobility at 85 C | switch widened to 7 um, 320 ohm |
 | Operating point fell back to a transient one at slow | held cells and the dummy nodes float at DC | 1 Tohm rshunt, itl1 = 500 and nodesets near mid-span, which cure most runs but not all (see Not met) |
+| A full-span step left the bus 8.6 to 9.2 mV low for 200 ns | the step couples through the sink's drain overlap into its gate, which the 52 kohm and 4 pF filter held only at low frequency | NMOS gate capacitor of 25000 um² on the sink gate |
+| A 16 pF filter capacitor still left 2.9 mV | the gate needs about 30 times its old capacitance for 0.3 mV | MOS capacitor, about 6 times denser than cap_cmim |
+| With a 200 pF gate capacitor buffer_step first read 0.72 mV at tt | every operating point fell back to a transient one after 500 Newton iterations, which left the slow gate unsettled | 10000 iterations in buffer_step, and the bench stops if a transient does not start at its operating point |
+| The 200 pF gate capacitor left 0.285, 0.298 and 0.263 mV at tt, slow and fast | 1% margin at slow | 250 pF |
+| The bandwidth bench at tt, 85 C read the middle level from a gate 19 mV off | its operating point fell back to ngspice's transient one, which runs 10 us | optran of 200 us in the control section of every bench of the buffer |
 | Figures lost between analyses in the bandwidth bench | vectors made by let belong to the plot of their own analysis | figures printed after each analysis, the lowest taken from plot-qualified names, with lt and ge in place of < and >, which ngspice read as redirection |
