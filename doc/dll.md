@@ -36,7 +36,7 @@ The dll bench (`scripts/dll_bench.py`) runs three decks at each corner and misma
 
 1. The line, detector and pump from reset, 60 reference cycles, with each tap loaded by 20 fF of cparasitic for the three strobe_gate inputs and their wire. It prints lock_cycles, settle_error_ps, ripple_ps, overshoot_ps and the correction per cycle.
 2. From the settled control voltage, the line drives the real strobe gates and switches with run high, and strobe_control gates the clock. The 16 closing edges of the switch NMOS gates in one period give strobe_rms_ps, the rms distance from the best-fit 250 ps grid plus one offset. It also prints the boosted gate level.
-3. At the corners only, the line locks, the clock is gated for 8.2 us with hold high, and it restarts for 40 cycles. The control-voltage change over the hold is printed, and the restart is measured by pairing the n-th tap16 edge after the restart with the n-th tap0 edge, since the line holds no edge while the clock is gated: restart_delay_error_ps is the first cycle's error and relock_cycles the cycles until the line delay stays within 2 ps of its settled value. A line still moving at the end of the run gives no relock figure, and the log says so.
+3. At the corners only, the line locks, the clock is gated for 8.2 us with hold high, and it restarts for 40 cycles. hold rises in the low phase after the last reference edge, as strobe_control raises it, so the line's last edge reaches a detector already in reset. The control-voltage change over the hold is printed, and the restart is measured by pairing the n-th tap16 edge after the restart with the n-th tap0 edge, since the line holds no edge while the clock is gated: restart_delay_error_ps is the first cycle's error and relock_cycles the cycles until the line delay stays within 2 ps of its settled value. A line still moving at the end of the run gives no relock figure, and the log says so.
 
 The lock deck loads each tap with 20 fF of cparasitic, not with the strobe gates themselves. With the strobe level and the array on the taps, one lock run took 1374 CPU s at tt (against about 200 s), because their 600 devices switch every cycle, so that load stays an estimate and is listed in the pending list.
 
@@ -59,3 +59,4 @@ The hold bench (`bench/pump_hold.sp`) runs the pump and detector for four cycles
 | A fifth pump, built on current steering, settled 14.9 ps short at tt and 85 C and corrected only 0.087 of the error per cycle, with 6.3 ps of ripple (dll, tt 85 C); its net charge per cycle at zero phase error was +0.4 fC at tt, -0.66 to -7.0 fC at slow and -2.8 fC at fast (pump_charge). Each current was steered by transmission gates to vctl or to an idle node held by a unity-gain buffer, and the up current was matched to the down current at the actual vctl by a replica branch and an amplifier. | The matching amplifier slewed its 2 pF gate node on 12 uA tails, so the up current lagged every move of vctl for tens of cycles; the idle buffer's offset moved by 28 mV over the control range, and each switch moved about 0.1 fC per mV; above 0.8 V at slow the up source ran out of headroom; the detector's reset pulse stayed at 150 to 330 ps. | Not used. The channel keeps the source-switched pump, and the lock row stays open. |
 | A sixth pump kept the steering and fed its up source from a second copy of the down sink, trimmed by the replica amplifier, with a two-stage idle buffer (offset under 3.5 mV) and a clear taken from the set nodes (reset pulse 98 to 224 ps). It settled -34.7 and -20.7 ps at tt (-40 and 85 C), -9.4 and +12.6 ps at slow, +16.4 and +18.3 ps at fast (dll, each point, no mismatch samples), within 10 ps at one point only, and each dll run took 750 to 909 CPU s. | The steering transmission gates conduct only in the slow tails of their gate swings, and the up and down source nodes sit 50 to 70 mV either side of vctl, so the two currents switch at different instants; the net charge at zero phase error stays at -3.7 to +2.2 fC over the control range at tt (pump_charge, tt). | Not used. Steering whose switching instant is set by complementary gates crossing, not by thresholds near the rails, is the next step. |
 | Stacking the up and down source switches (each with its middle node parked at the far rail while off) cut the fast hold drift to -11 mV (pump_hold, fast), but moved the net charge per cycle at zero phase error at tt, -0.08 to -2.6 fC over 0.5 to 0.9 V, to +0.95 to -3.5 fC, and to +2.6 to +5.5 fC or -0.2 to -7.3 fC with the added devices driven by local inverters or widened (pump_charge, tt). | The added gates load upb and dn, which moves the detector's clear and the pulse widths by 8 to 22 ps, the parked middle node shares charge with the source node at each pulse, and the extra drop takes the up source's headroom at high vctl. | Not used; only the reset device is stacked. The up switch's leakage and the gate tunnelling of the starving devices remain. |
+| The hold deck's control voltage fell about 90 mV as the clock was gated (fast, 85 C, a plain ngspice run of the dll bench's hold deck), so its hold figures (68 mV at fast, 85 C) and relock counts started from an unlocked line. | The deck raised hold 7 ns after the last reference edge, after the line's last edge had reached the detector with no partner, and the down pulse ran for 3 ns. | hold now rises in the low phase after the last reference edge, as in strobe_control; the same run then held 0.564 V at the gate against 0.568 V at lock and drifted 29 mV over the hold. |
