@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/presto_strobe.toml
 VVP := build/rtl/conversion_control_cosim.vvp
 
-.PHONY: all rtl layout pulse test pytest signoff logic-bench op-benches trigger-sweep crossed-corners clean
+.PHONY: all rtl layout pulse test pytest signoff logic-bench flow op-benches trigger-sweep crossed-corners model-records datasheet-plots clean
 
 all: pulse
 
@@ -34,6 +34,10 @@ logic-bench: build/rtl/conversion_control_tb.vvp
 build/rtl/conversion_control_tb.vvp: rtl/conversion_control.sv bench/logic/conversion_control_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# Run the conversion control through the stock OpenROAD flow and print its figures
+flow:
+	$(PYTHON) flow/run.py
 
 # Run the project's own tests, then sign-off
 test: rtl layout pytest signoff
@@ -65,16 +69,46 @@ trigger-sweep: rtl layout
 
 # Run each block's shortest bench once at the crossed corners
 CROSSED_CORNERS := ss_low_hot ff_high_cold ff_low_hot ss_high_cold ss_passives_bcs ff_passives_wcs
-CROSSED_BENCHES := bandwidth noise ramp comparator_op buffer_dc hold_droop pump_charge tracking trigger_phases
+CROSSED_BENCHES := bandwidth noise ramp comparator_op buffer_dc buffer_step hold_droop pump_charge tracking trigger_phases
 
+# comparator_op and buffer_dc read devices by name, so they run with the array's schematic
 crossed-corners: rtl layout
 	mkdir -p build/crossed
 	for corner in $(CROSSED_CORNERS); do \
 	  for bench in $(CROSSED_BENCHES); do \
-	    signoff sim bench/sweep/crossed_corners.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.txt 2>&1; \
+	    case $$bench in comparator_op|buffer_dc) extra=--schematic ;; *) extra= ;; esac; \
+	    signoff sim bench/sweep/crossed_corners.toml $$bench --corner $$corner $$extra > build/crossed/$$bench.$$corner.txt 2>&1; \
 	    head -n 1 build/crossed/$$bench.$$corner.txt; \
 	  done; \
 	done
+
+# Run the records too long for CI with the model, from each corner's model bench run
+# signoff clears the bench's run folders, so each corner's parameters are kept in build/model.
+# A corner without kept parameters gets a run first; delete build/model/CORNER to take fresh ones.
+MODEL_RUNS := build/signoff/presto_strobe.sim.model/spec/model
+
+model-records: rtl layout
+	for corner in tt slow fast; do \
+	  if [ ! -f build/model/$$corner/model_parameters.json ]; then \
+	    signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+	    mkdir -p build/model/$$corner; \
+	    cp $(MODEL_RUNS)/$$corner/model_parameters.json $(MODEL_RUNS)/$$corner/model_codes.txt \
+	       $(MODEL_RUNS)/$$corner/command.log build/model/$$corner/ || exit 1; \
+	  fi; \
+	done
+	$(PYTHON) scripts/model_records.py
+
+# Draw the datasheet's curves from the folders of the last sign-off run
+RUN := build/signoff/presto_strobe/spec
+RUN_LABEL ?= sign-off run
+
+datasheet-plots:
+	$(PYTHON) scripts/plot_pulse.py $(RUN)/pulse/tt doc/pulse_tt.png
+	$(PYTHON) scripts/plot_datasheet.py linearity doc/linearity_slow.png $(RUN)/linearity/slow --label "$(RUN_LABEL), linearity, slow"
+	$(PYTHON) scripts/plot_datasheet.py lock doc/lock_tt.png $(RUN)/dll/tt_temp_85 --label "$(RUN_LABEL), dll, tt, 85 C"
+	$(PYTHON) scripts/plot_datasheet.py bandwidth doc/bandwidth_slow.png $(RUN)/bandwidth/slow_temp_-40 $(RUN)/bandwidth/slow_temp_85 --label "$(RUN_LABEL), bandwidth, slow"
+	$(PYTHON) scripts/plot_datasheet.py ramp doc/ramp_tt.png $(RUN)/ramp/tt --label "$(RUN_LABEL), ramp, tt"
+	$(PYTHON) scripts/plot_model.py doc/model_codes.png tt=$(RUN)/model/tt slow=$(RUN)/model/slow fast=$(RUN)/model/fast
 
 clean:
 	rm -rf build

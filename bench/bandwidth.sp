@@ -138,6 +138,8 @@ ac dec 40 1e6 2e10
 let cell_gain = abs(v(cell1) / v(vin))
 let edge = cell_gain[0] / sqrt(2)
 meas ac bw_top_hz when cell_gain=$&edge fall=1
+let response = cell_gain / cell_gain[0]
+wrdata bandwidth_top response
 let bw_top_mhz = bw_top_hz / 1e6
 print bw_top_mhz
 

@@ -363,4 +363,11 @@ XCout15_above out15_above 0 cparasitic c=10f
 .meas tran comparators_mw param='-converting_comparator_current*vdd*1e3'
 .meas tran bias_ramp_current avg i(Vbias) from=0.3u to=2.1u
 .meas tran bias_ramp_mw param='-bias_ramp_current*vdd*1e3'
+
+* Write the ramp and leave, because batch mode would otherwise run the .meas analysis again
+.control
+run
+wrdata ramp_waves v(ramp_half)
+quit
+.endc
 .end

@@ -145,7 +145,7 @@ The whole channel was run on a clean clone and against records that its benches 
      - An inverter chain in strobe_control outlasts the newest enable at slow, so the captured word is empty for a third of the trigger phases.
      - serious
      - The capture is timed by three delay_stage cells on vctl, each loaded as a tap is, so it follows the line at every corner.
-     - Row ``trigger_index`` (``trigger_phases``, the five phases that failed, every corner): no wrong index at tt, slow and fast, 701 to 1137 ps of margin on both sides. ``make trigger-sweep`` runs every 10 ps phase.
+     - Row ``trigger_index`` (``trigger_phases``, the five phases that failed, every corner): no wrong index at tt, slow and fast, 701 to 1137 ps of margin on both sides. ``make trigger-sweep`` ran all 25 phases at tt, slow and fast with no wrong index (margins of at least 701 and 991 ps), and the five phases ran at the six crossed corners with none; the full sweep was not run there.
    * - T3 capitalised path
      - ngspice lowercases the d_cosim path, and a checkout under capitals runs with no logic.
      - serious
@@ -159,8 +159,8 @@ The whole channel was run on a clean clone and against records that its benches 
    * - T5 record right after done
      - An arm right after done records off the grid and is marked valid, because the held control voltage drifts during the conversion.
      - serious
-     - The logic counts 44 reference cycles after line_en rises (40 for relock and four turns for the record) before a record can be valid; the pump's reset device is not stacked, since the pump was kept.
-     - Logic bench: random idle times before arm, and an arm one cycle after done that must read invalid. ``dll`` prints ``relock_cycles`` after the 8.2 us hold.
+     - The logic counts 44 reference cycles after line_en rises (40 for relock and four turns for the record) before a record can be valid. The pump's reset device is now a stack with its middle parked at vss, which halved the drift at fast and 85 C. The dll bench's hold deck had raised hold only after the line's last edge and dumped about 90 mV at the gating; it now raises hold in the low phase after the last reference edge, as strobe_control does.
+     - Logic bench: random idle times before arm, and an arm one cycle after done that must read invalid. ``dll`` prints ``hold_vctl_change_mv`` (29 mV at fast and 85 C, at most 5.1 mV elsewhere) and ``relock_cycles`` (3 to 11) after the 8.2 us hold; ``pump_hold`` prints each current into the held control voltage.
    * - T6 trigger soon after arm
      - Not run on transistors before.
      - moderate
@@ -169,13 +169,13 @@ The whole channel was run on a clean clone and against records that its benches 
    * - T7 lighter bus
      - The last three cells were expected to sample 7 to 20 ps early at the pin.
      - moderate
-     - None: the last three cells lie within 10 ps of the others once the spacing is fitted.
-     - Row ``instants_at_pin`` (``placement``, every corner), open: the instants on a one-turn ramp run off the grid by a slope, because the moving bus pulls the follower's sink gate (see T8).
+     - The input buffer's sink gate carries about 250 pF of NMOS gate, so the bus no longer falls behind the pin on a ramp. Two effects are left and not fixed: a held cell follows later bus moves by 0.7 % through the drawn switch wiring, and the last three cells close with no window opening beside them, so they miss the opening cell's kick on the bus. Opening the window after the close spoiled the gate spacing and was taken out.
+     - Row ``instants_at_pin`` (``placement``, every corner), open: 40.7, 36.5 and 47.5 ps at tt, slow and fast (76, 70 and 83 ps before), 9.5 to 14.9 ps with the spacing fitted.
    * - T8 one cell's code depends on the others
      - The top cells of a half-bottom, half-top record read 6 to 13 codes below a flat record at the top.
      - serious
-     - Not fixed. The cause was shown on the ramp bench (slope change 3.7 to 6.7 %, top cell 5 to 11 counts early). A ramp buffer cut that to 0.04 to 0.5 % on the block bench, but in the channel it raised the linearity at slow to 3.04 LSB and an operating point failed, so it is not used. Most of the channel's shift lies in the held voltages themselves.
-     - Row ``top_cells_shift`` (``placement``, every corner), open: 8 codes at tt without the buffer, with held voltages 11 mV low. A full-span step couples through the sink's drain overlap into its filtered gate and leaves the bus 8.6 mV low for about 200 ns (input buffer alone, tt); the fix is open.
+     - The held voltages are right now: a full-span step coupled through the sink's drain overlap into its filtered gate and left the bus 9.2 mV low for 200 ns, and the sink gate's new gate capacitor cuts that to 0.21 to 0.24 mV (``buffer_step``, every corner). The conversion's share is not fixed: a ramp buffer, a 16:1 ratioed comparator pair and a doubled ramp capacitor each cured it on the ramp bench but cost the locked linearity row at slow (3.04, 3.63 and 2.95 LSB against 2.13), so none is used.
+     - Row ``top_cells_shift`` (``placement``, every corner), open: 2, 4 and 3 LSB at tt, slow and fast (8, 12 and 5 before).
    * - T9 array bench could not fail
      - Measured from the bus node, the bus capacitance divides out.
      - serious

@@ -18,11 +18,11 @@ PERIOD_NS = 4.0
 COUNT_PERIOD_NS = 2.0
 SPAN_BOTTOM = 0.75
 SPAN_TOP = 1.05
-# Cycles from the locked start to arm
-LOCK_CYCLES = 2
+LOCK_CYCLES = 3
 RECORD_TURNS = 4
 POWER_TURNS = 10
-CONVERSION_NS = 1350.0
+# The top of the span converts in up to 1.35 us at fast
+CONVERSION_NS = 1450.0
 ADDRESS_SLOT_NS = 2.0
 RAMP_LOW_V = 0.1
 RAMP_HIGH_V = 0.3
@@ -45,6 +45,7 @@ PLACEMENT_LEVELS = (0.76, 0.90, 1.04)
 # Cells whose instant lies 850 ps or more after the step, where the follower has settled to 0.1 LSB
 SETTLED_POSITION = 11
 EARLY_TRIGGER_NS = 2.0
+HELD_LOCK_CYCLES = 2
 HELD_TURNS = 2
 
 
@@ -265,12 +266,15 @@ def find_lock_voltage(env, levels, low=0.45, high=None, steps=10, tolerance_ns=0
 
 
 def address_points(vdd, bit, start_ns):
-    """rd_addr bit waveform stepping through the 16 cells from start."""
+    """rd_addr bit waveform stepping through the 16 cells from start.
+
+    One slot of cell 1 comes first, so the logic wrapper sends every output again before the
+    first one is read."""
     points = [(0.0, 0.0)]
     level = 0.0
-    for cell in range(measure.CELLS):
+    for slot, cell in enumerate([1] + list(range(measure.CELLS))):
         want = vdd if (cell >> bit) & 1 else 0.0
-        at = start_ns + cell * ADDRESS_SLOT_NS
+        at = start_ns + (slot - 1) * ADDRESS_SLOT_NS
         if want != level:
             points += [(at, level), (at + EDGE_NS, want)]
             level = want
@@ -283,7 +287,7 @@ def readout_measures(prefix, start_ns):
         at = start_ns + cell * ADDRESS_SLOT_NS + ADDRESS_SLOT_NS / 2
         for bit in range(measure.CODE_BITS):
             lines.append(f"meas tran {prefix}_c{cell}_b{bit} find v(rd_code{bit}) at={at:.3f}n")
-    at = start_ns
+    at = start_ns + ADDRESS_SLOT_NS / 2
     for bit in range(4):
         lines.append(f"meas tran {prefix}_trig_b{bit} find v(trig_cell{bit}) at={at:.3f}n")
     lines.append(f"meas tran {prefix}_valid find v(valid) at={at:.3f}n")
@@ -433,9 +437,9 @@ def check_logic(env, figures, timing, record):
 
     for cell in range(measure.CELLS):
         compare("rd_code", record.codes[cell], timing.slot(cell))
-    compare("trig_cell", record.trigger_cell, timing.read)
-    compare("valid", record.valid, timing.read)
-    compare("done", record.done, timing.read)
+    compare("trig_cell", record.trigger_cell, timing.slot(0))
+    compare("valid", record.valid, timing.slot(0))
+    compare("done", record.done, timing.slot(0))
     for index, at in enumerate(timing.logic_checks()):
         for name in CONTROL_OUTPUTS:
             key = f"check{index}_{name}"
@@ -455,7 +459,7 @@ def held_voltages(figures):
 
 def held_timing():
     """A short record read at the cells: two cycles from the locked start and the two turns that its samples span."""
-    return Timing(HELD_TURNS, convert=False)
+    return Timing(HELD_TURNS, convert=False, lock_cycles=HELD_LOCK_CYCLES)
 
 
 def run_held(env, levels, vctl, name, vin_points):
@@ -546,6 +550,11 @@ def bench_linearity(env, levels, vctl):
     ordered_codes = measure.unroll(measure.corrected(ramp.codes, flat.codes), ramp.trigger_cell)
     report("span_codes", max(ordered_codes) - min(ordered_codes))
     report("valid", ramp.valid)
+    (env.folder / "linearity_codes.txt").write_text(
+        "# oldest to newest: sample time (ns), flat code, ramp code, corrected\n" + "".join(
+            f"{t:.4f} {f} {r} {c:.2f}\n" for t, f, r, c in zip(
+                ordered, measure.unroll(flat.codes, ramp.trigger_cell),
+                measure.unroll(ramp.codes, ramp.trigger_cell), ordered_codes)))
     return cpu_flat + cpu_ramp
 
 

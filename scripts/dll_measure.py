@@ -119,6 +119,22 @@ def rising_crossings(time, signal, level):
     return time[starts] + fraction * (time[starts + 1] - time[starts])
 
 
+def cycle_delays(time, taps, level):
+    """Every tap's rising edges, the reference edges, the line delay of each cycle and the period.
+
+    Each feedback edge is paired with the reference edge that launched it."""
+    edges = [rising_crossings(time, taps[:, k], level) for k in range(TAPS)]
+    reference = edges[0]
+    feedback = edges[TAPS - 1]
+    if len(reference) < RIPPLE_CYCLES + 3 or len(feedback) < RIPPLE_CYCLES + 2:
+        raise MeasureError("too few clock edges")
+    period = float(np.median(np.diff(reference)))
+    delays = feedback - reference[:len(feedback)]
+    if np.any(delays <= 0):
+        raise MeasureError("feedback edge ahead of its reference edge")
+    return edges, reference, delays, period
+
+
 def measure(time, taps, reset_time=0.0):
     high = np.max(taps[:, 0])
     low = np.min(taps[:, 0])
@@ -126,17 +142,8 @@ def measure(time, taps, reset_time=0.0):
         raise MeasureError("reference tap does not toggle")
     level = (high + low) / 2
 
-    # Pair each tap edge with the reference edge that launched it
-    edges = [rising_crossings(time, taps[:, k], level) for k in range(TAPS)]
-    reference = edges[0]
-    feedback = edges[TAPS - 1]
-    if len(reference) < RIPPLE_CYCLES + 3 or len(feedback) < RIPPLE_CYCLES + 2:
-        raise MeasureError("too few clock edges")
-    period = float(np.median(np.diff(reference)))
-    count = len(feedback)
-    delays = feedback - reference[:count]
-    if np.any(delays <= 0):
-        raise MeasureError("feedback edge ahead of its reference edge")
+    edges, reference, delays, period = cycle_delays(time, taps, level)
+    count = len(delays)
 
     # Count cycles from the first reference edge after reset
     after = reference[:count] > reset_time

@@ -18,24 +18,29 @@ What sets the channel apart is its strobe. Every window opens on tap k and close
 
 ## Results
 
-Every block is simulated from its schematic with junction areas and estimated wire loads (cparasitic), except the cell array, which is drawn and simulated from its capacitance extraction in every bench. The model is not built yet. Each figure below comes from the sign-off run of `signoff/presto_strobe.toml` (run once by CI on a clean clone) on the named bench; the datasheet lists every corner and the CPU time of each run.
+Every block is simulated from its schematic with junction areas and estimated wire loads (cparasitic), except the cell array, which is drawn and simulated from its capacitance extraction in every bench. The Python model in `model/` gives the model rows (see doc/model.md). Each figure below comes from one `signoff run signoff/presto_strobe.toml` made before the last commit (the sign-off run) on the named bench; CI repeats that run on a clean clone, and the datasheet lists every corner and the CPU time of each run.
 
 | Figure | Value | Limit | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Recorded pulse width error | 0.86 ps | at most 25 ps | tt | schematic, extracted array | pulse, tt |
-| INL of a slow ramp after pedestal subtraction | 1.94 to 2.35 LSB | at most 3 LSB | all | schematic, extracted array | linearity, all corners |
+| Recorded pulse width error | 1.08 ps | at most 25 ps | tt | schematic, extracted array | pulse, tt |
+| INL of a slow ramp after pedestal subtraction | 1.66, 2.13 and 1.39 LSB (fast from `signoff sim` after the readout change) | at most 3 LSB | tt, slow, fast | schematic, extracted array | linearity, each corner |
 | Converted cells | 16 | 16 | all | schematic, extracted array | linearity, all corners |
-| Bandwidth, pin to cell | 1705 MHz | at least 800 MHz | slow, 85 C | schematic, extracted array | bandwidth, slow |
-| Pedestal spread, mismatch samples | 1.04 to 1.68 mV | at most 6 mV | tt | schematic, extracted array | pedestal, tt |
+| Bandwidth, pin to cell | 1684 MHz | at least 800 MHz | slow, 85 C | schematic, extracted array | bandwidth, slow |
+| Pedestal spread, mismatch samples | 1.50 to 1.93 mV in four samples | at most 6 mV | tt | schematic, extracted array | pedestal, tt |
 | Strobe rms from the 250 ps grid | 2.1 to 10.2 ps | at most 12 ps | all, both temperatures, and 5 samples | schematic, extracted array | dll, all corners |
-| Lock from reset | 15 to 20 cycles where declared | at most 200 cycles | not met at fast, tt -40 C, slow 85 C | schematic | dll, all corners |
+| Lock from reset | 13 to 20 cycles where declared | at most 200 cycles | not met at fast, tt -40 C, slow 85 C and in two samples | schematic | dll, all corners |
 | Slope ratio, 8-bit over 10-bit | 3.980 to 3.992 | 3.92 to 4.08 | all | schematic | ramp, all corners |
-| Stored-sample noise (.noise estimate) | 0.169 to 0.183 mV | at most 0.35 mV | all, 85 C | schematic, extracted array | noise, all corners |
-| Average power, one record and one 8-bit conversion | 0.581 mW | at most 3.5 mW | tt | schematic, extracted array | power, tt |
+| Stored-sample noise (.noise estimate) | 0.167 to 0.182 mV | at most 0.35 mV | all, 85 C | schematic, extracted array | noise, all corners |
+| Average power, one record and one 8-bit conversion | 0.573 mW | at most 3.5 mW | tt | schematic, extracted array | power, tt |
+| Model against transistors, mid-scale 8-bit code | 1, 2 and 1 LSB | at most 2 LSB | tt, slow, fast | model and schematic | model, each corner |
+| ENOB, 10-bit range, 20 MHz sine (stretch) | 6.75, 8.40 and 4.88 bits | at least 7.5 bits | tt, slow, fast | model | model, each corner |
 | Logic bench | 0 failures in 1732 checks | 0 | | RTL | logic |
+| Logic slack after routing, setup and hold, 5 % derate | 0.140 and 0.274 ns at slow, 0.809 and 0.116 ns at fast | at least 0 | slow and fast Liberty | routed logic | flow |
+| Logic route violations | 0 | 0 | | routed logic | flow |
+| Logic power (flow's power report, stated activity) | 2.513 mW, 3.09 mW with the channel | channel sum at most 3.5 mW (goal) | typical Liberty | routed logic | flow |
 | Drawn array, tracking bandwidth to the farthest cell | 1802 MHz | at least 800 MHz | slow, 85 C | extracted | tracking, slow (`signoff/sca_array.toml`) |
 
-The rows of the project's own, each guarding a repair, are in the datasheet: the trigger index over the phases that once failed, a held cell with the pin at a rail, a trigger 2 ns after arm, and two that are not met, each cell's instant at the pin and the top cells after a step. The channel's record of the 300 ps-rise pulse at typical reads as a designer expects: the line starts from the searched lock voltage, the windows run for four turns, the trigger stops the record, the conversion ends after about 1.1 us, and the 16 codes read back in order from the oldest cell (the plot is made by `scripts/plot_pulse.py` from the pulse run of the sign-off):
+The rows of the project's own, each guarding a repair, are in the datasheet: the trigger index over the phases that once failed, a held cell with the pin at a rail, a trigger 2 ns after arm, and two that are not met, each cell's instant at the pin and the top cells after a step. The channel's record of the 300 ps-rise pulse at typical reads as a designer expects: the line starts from the searched lock voltage, the windows run for four turns, the trigger stops the record, the conversion ends after about 1.1 us, and the 16 codes read back in order from the oldest cell (the plot is made by `scripts/plot_pulse.py` from the pulse run of the sign-off run, with `make datasheet-plots`):
 
 ![Pulse record at typical](doc/pulse_tt.png)
 
@@ -48,6 +53,7 @@ The project needs these on the machine:
 - `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list.
 - ngspice 45 with XSPICE and d_cosim, Icarus Verilog, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 - KLayout's Python module in the interpreter that `$PYTHON_EXE` names (the layout script), and KLayout, Magic and netgen, which `signoff` runs for the array's DRC, LVS and extraction.
+- OpenROAD, Yosys with read_slang built in, and OpenROAD-flow-scripts with the ihp-sg13g2 platform under `$FLOW_HOME` (the logic's flow, `doc/logic_flow.md`).
 - GNU make and Python 3 with NumPy, Matplotlib and pytest (`.ci/run` installs these from Debian's packages).
 
 ## Use
@@ -58,9 +64,12 @@ The project needs these on the machine:
 | `make test` | Builds the logic and draws the cell array, runs the project's own tests with pytest, then `signoff run` on every configuration in `signoff/`. |
 | `make layout` | Draws the cell array into `build/layout/sca_array.gds` with the kit's PCells (needs `PYTHON_EXE`, the Python that holds the klayout module). |
 | `make logic-bench` | Runs the self-checking bench of the conversion control in Icarus. |
+| `make flow` | Places and routes the conversion control with the stock OpenROAD flow in `build/flow` and prints its slacks, violations and power. |
 | `make op-benches` | Runs the operating-point benches (comparator_op, buffer_dc), which carry no row, at every corner with the schematic of the array. |
 | `make trigger-sweep` | Steps the trigger across one tap interval in 10 ps steps at tt, slow and fast. |
 | `make crossed-corners` | Runs each block's shortest bench once at the crossed corners, outside sign-off. |
+| `make model-records` | Runs full linearity and ENOB against frequency with the model at tt, slow and fast, from each corner's model bench parameters, and writes them into doc/model.md. |
+| `make datasheet-plots` | Draws the datasheet's curves into `doc/` from the run folders of the last `signoff run` of the channel. |
 
 CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 
@@ -71,6 +80,8 @@ CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 | `spice/` | One leaf block a file, and the levels `dll.sp`, `strobe.sp` and `channel.sp` that the benches include. |
 | `layout/` | The script that draws the cell array. |
 | `rtl/` | `conversion_control.sv`. |
+| `flow/` | The OpenROAD flow script of the conversion control, its configuration and constraints. |
+| `model/` | The Python model of the channel and its record analysis. |
 | `bench/` | Plain ngspice decks, the logic testbench, the wrapper in which the channel benches run the logic, and configurations for sweeps outside sign-off. |
 | `scripts/` | Command benches that start from a searched lock voltage, and the measurement code. |
 | `signoff/` | The configurations of the channel (kind models) and of the drawn array (kind analog), their locked limits, and the pending list. |

@@ -11,11 +11,11 @@ The linearity, pedestal, pulse and power benches are command benches (`scripts/c
 | 14 ns | arm, after three closed-loop cycles |
 | 30 ns | trigger, after four turns |
 | 50 ns | the bench stops its reference clock |
-| trigger + 1.35 us | readout of the 16 codes, 2 ns a cell |
+| trigger + 1.45 us | readout: one slot of cell 1, then the 16 codes, 2 ns a cell |
 
-The logic waits 4 counts after it sees run fall, gates the clock, raises conv_en, waits 112 counts (224 ns) for the comparator tail line to settle, and then starts the ramp and the Gray count on one edge. done rises when all 16 cells have latched, and line_en rises with it, so the line relocks while idle. The held control voltage drifts during a conversion (by 68 mV at fast and 85 C), so after a conversion the logic counts reference cycles from line_en rising, and a record is valid only if 44 had passed when it stopped: 40 for the relock (RELOCK_CYCLES, the plan's lock budget) and four turns for its 16 cells. After reset the line locks from dll_rst, which you time, so the first record after rst_n needs no count.
+The logic waits 4 counts after it sees run fall, gates the clock, raises conv_en, waits 112 counts (224 ns) for the comparator tail line to settle, and then starts the ramp and the Gray count on one edge. done rises when all 16 cells have latched, and line_en rises with it, so the line relocks while idle. The held control voltage drifts during a conversion (by 29 mV at fast and 85 C), so after a conversion the logic counts reference cycles from line_en rising, and a record is valid only if 44 had passed when it stopped: 40 for the relock (RELOCK_CYCLES, the plan's lock budget) and four turns for its 16 cells. After reset the line locks from dll_rst, which you time, so the first record after rst_n needs no count.
 
-The counter clock reaches only the logic, so the benches give it as an event source (d_source) at 500 MHz. As an analog source its 1300 edges in a conversion would force ten times as many analog time steps. Every other input comes through 50 ohm with 50 ps edges.
+The record, line, dll and trigger decks solve with KLU, which took 184 CPU s against 266 s with the default solver for the first 20 ns of a record at tt (the two side by side on one machine); the held voltages of a whole flat record agreed within 0.07 mV and three cells' codes moved by one count. The counter clock reaches only the logic, so the benches give it as an event source (d_source) at 500 MHz. As an analog source its 1300 edges in a conversion would force ten times as many analog time steps. Every other input comes through 50 ohm with 50 ps edges.
 
 ## The logic inside a record
 

@@ -1,8 +1,36 @@
 # presto-strobe datasheet
 
-presto-strobe records 16 samples of a 0.30 V input span on a 250 ps grid and converts them in parallel to 8 or 10 bits. This page gives its figures as the benches of `signoff/presto_strobe.toml` print them. Every block is the schematic of sg13_lv devices, cap_cmim and rppd with junction areas and estimated wire loads (cparasitic), except the cell array, which is drawn and which every bench simulates from its capacitance extraction. The model that would give the stretch row is not built. A run is named by its bench and corner, and you repeat it with `signoff sim signoff/presto_strobe.toml BENCH --corner CORNER`.
+presto-strobe is one channel of a switched-capacitor waveform recorder for the embedded reflectometer of an optical line terminal. It stores 16 samples of a 0.30 V input span on a 250 ps grid, stops on a trigger, and converts all 16 cells at once to 8 or 10 bits, one comparator per cell against a shared ramp while a 12-bit Gray count runs (parallel Wilkinson conversion). The channel is built from sg13_lv devices, cap_cmim and rppd of IHP SG13G2, and its conversion control is synthesisable SystemVerilog.
 
-## Operating conditions
+Every figure on this page names the run that made it. "Sign-off run" means one `signoff run signoff/presto_strobe.toml` of the channel as committed here, made on the project's machine before the commit, with the named bench and corner; you repeat one bench with `signoff sim signoff/presto_strobe.toml BENCH --corner CORNER`. Each block is simulated from its schematic with junction areas and estimated wire loads (cparasitic), except the cell array, which is drawn and simulated from its capacitance extraction in every bench. Rows of the model are computed by the Python model in `model/` from block simulations at the same corner.
+
+## Design
+
+| Block | What it does |
+|---|---|
+| input_buffer | NMOS source follower, 2 mA while recording, from the pin onto the bus; its sink gate is filtered by rppd and held by 4 pF of cap_cmim and about 250 pF of NMOS gate, so a step at the pin does not move the sink current. While converting its drain is cut and a clamp holds the bus at mid-span. |
+| sca_array | 16 transmission gates (7 um NMOS with a boosted gate, 1 um PMOS) onto 150 fF cap_cmim, a dummy cell at each end, the bus on TopMetal2. Drawn (234 um by 27 um). |
+| dll | 16 current-starved delay stages locked to one 4 ns period of the 250 MHz reference by a phase detector and a charge pump; the control voltage vctl drives the starving gates directly. |
+| strobe_gate | per cell: an enable latch on run (transparent while tap k-2 is low), the window tap k and not tap k+4, and a bootstrapped switch drive. |
+| strobe_control | the run latch (set by arm, cleared by trigger), a glitch-free gate of the reference clock, and the capture of the 16 enable latches three locked stage delays after the stop. |
+| comparator | per cell: PMOS pair with an NMOS mirror load, a common-source stage and an inverter, biased only while converting. |
+| ramp_gen | cascoded PMOS current units charging 1.73 pF from ground: four units for the 8-bit slope, one for the 10-bit slope. |
+| bias_gen | mirrors the 10 uA reference into the buffer, comparator and ramp branches. |
+| conversion_control | the sequencer, the 12-bit Gray counter on clk_cnt, one 12-bit capture register per cell clocked by its comparator, the trigger-cell encoder and the readout multiplexer. |
+
+## Operation
+
+1. Hold dll_rst high for at least 10 ns after power-up, then release it. The line locks from its minimum delay in 13 to 20 reference cycles where a lock figure exists (see Specification rows).
+2. Pull rst_n low and release it while clk_cnt and clk_line are quiet (the logic's reset is not synchronised). The logic raises line_en, and the reference clock passes into the line.
+3. Raise arm. The cells record continuously, each tracking for four taps (1 ns) and holding when tap k+4 rises.
+4. Raise trigger. The record stops on the grid: every cell holds its last sample, and the cell written last is captured as the trigger cell. The logic waits 4 counts, gates the reference clock, raises conv_en, waits 112 counts (224 ns) for the comparator bias to settle, and starts the ramp and the Gray count on one counter edge.
+5. Each comparator's edge latches the Gray count into its cell's register. done rises when all 16 cells have latched or the count ends: 1.1 us at typical for the 8-bit range (power bench, conversion_ns), 1.35 us for the top of the span at fast (linearity bench, the ramp record), over the plan's 1.3 us, and up to 5.2 us at the 10-bit range.
+6. Read the 16 codes: set rd_addr and read rd_code (binary) after at least 4 ns (the routed readout takes up to 2.85 ns at the slow Liberty corner). trig_cell names the newest cell; the oldest sample is the cell after it.
+7. After done, line_en rises and the line relocks. A record is valid only if 44 reference cycles (RELOCK_CYCLES 40 plus four turns) have passed after line_en rose when the trigger comes; the held control voltage drifts during a conversion (up to 29 mV at fast and 85 C), and the line relocks in 3 to 11 cycles (dll, every corner).
+
+Subtract each cell's code in a flat record at the same range and corner (pedestal correction) before you use the codes.
+
+### Operating conditions
 
 | Item | Value |
 |---|---|
@@ -12,9 +40,9 @@ presto-strobe records 16 samples of a 0.30 V input span on a 250 ps grid and con
 | reference clock | 250 MHz at clk_ref |
 | counter clock | 500 MHz at clk_cnt |
 | reference current | 10 uA into iref |
-| corners | typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, 85 C, bcs) |
+| corners of the rows | tt (1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives); rows with two temperatures add the other end of the range |
 
-## Ports
+### Ports
 
 | Port | Direction | Function |
 |---|---|---|
@@ -27,38 +55,58 @@ presto-strobe records 16 samples of a 0.30 V input span on a 250 ps grid and con
 | rst_n | in | low resets the logic and clears run |
 | arm | in | rising edge starts a record |
 | trigger | in | rising edge stops the record |
-| range10 | in | 0 selects the 8-bit slope, 1 the 10-bit slope |
+| range10 | in | 0 selects the 8-bit slope, 1 the 10-bit slope; static during a conversion |
 | rd_addr[3:0] | in | cell to read |
 | rd_code[11:0] | out | binary code of that cell |
 | trig_cell[3:0] | out | newest cell of the record |
-| valid | out | every cell was written since arm |
+| valid | out | every cell was written since arm, and the line had relocked |
 | done | out | conversion finished |
+
+### Registers and parameters of the logic
+
+| Name | Width or value | Function |
+|---|---|---|
+| code[k] | 12 bits, one a cell | Gray count latched on cell k's comparator edge, read through rd_code as binary |
+| latched[k] | 1 bit a cell | cell k has latched; all 16 end the count |
+| trig_cell | 4 bits | encoded from the captured enable word: the cell whose enable is high while the next one's is low |
+| STOP_CYCLES | 4 | counts between the stop and the clock gate, for the last window to close |
+| SETTLE_CYCLES | 112 | counts between conv_en and the ramp start |
+| RELOCK_CYCLES | 40 | reference cycles after line_en before a record can be valid, plus four turns |
 
 ## Specification rows
 
-The rows below come from the sign-off run of this configuration (`signoff run signoff/presto_strobe.toml`, run once by CI on a clean clone), bench by bench. The cell array is extracted in every run, and the rest is schematic. The rows that are not met, or not yet built, are also in `signoff/pending`.
+All from the sign-off run. "Margin" is the distance to the limit at the worst corner shown. The rows that are not met stand in `signoff/pending` with their reasons, and CI prints that list.
 
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| pulse, width error | at most 25 ps | 0.86 ps | (tt only) | (tt only) | pulse |
-| linearity, INL after pedestal subtraction | at most 3 LSB | 2.35 LSB | 1.94 LSB | 2.03 LSB | linearity |
-| converted cells | 16 | 16 | 16 | 16 | linearity |
-| bandwidth | at least 800 MHz | (slow only) | 2101 MHz at -40 C, 1705 MHz at 85 C | (slow only) | bandwidth |
-| pedestal spread, 5 mismatch samples | at most 6 mV | 1.04 to 1.68 mV | | | pedestal |
-| strobe rms from the grid | at most 12 ps | 5.2 ps at -40 C, 2.4 ps at 85 C | 4.1 ps at -40 C, 2.1 ps at 85 C | 10.2 ps at -40 C, 4.8 ps at 85 C | dll |
-| strobe rms, 5 mismatch samples | at most 12 ps | 5.0 to 6.8 ps | | | dll |
-| lock from reset | at most 200 cycles | 18 at 85 C; none at -40 C (settles 15.6 ps short) | 20 at -40 C; none at 85 C (28.2 ps long) | none (34.4 and 14.6 ps short) | dll |
-| lock, 5 mismatch samples | at most 200 cycles | 15 or 16 in four samples; none in one (16.8 ps short) | | | dll |
-| line ripple | at most 5 ps | 0.8 to 1.1 ps | 1.4 to 2.3 ps | 0.5 to 0.6 ps | dll |
-| slope ratio | 3.92 to 4.08 | 3.992 | 3.990 | 3.980 | ramp |
-| stored-sample noise at 85 C | at most 0.35 mV | 0.176 mV | 0.169 mV | 0.183 mV | noise |
-| average power, one record and one 8-bit conversion | at most 3.5 mW | 0.581 mW | (tt only) | (tt only) | power |
-| logic bench | 0 failures of at least 1000 checks | 0 of 1732 | | | logic |
-| logic reset | 0 unknown outputs | 0 | | | logic |
+| Row | Limit | tt | slow | fast | Margin | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| pulse, recorded width error of the 300 ps-rise pulse | at most 25 ps | 1.08 ps | | | 23.9 ps | schematic, extracted array | pulse |
+| linearity, slow ramp after pedestal subtraction | at most 3 LSB | 1.66 LSB | 2.13 LSB | 1.39 LSB (signoff sim after the readout change) | 0.87 LSB | schematic, extracted array | linearity |
+| converted cells | 16 | 16 | 16 | 16 | met | schematic, extracted array | linearity |
+| bandwidth, pin to cell | at least 800 MHz | | 2070 MHz at -40 C, 1684 MHz at 85 C | | 884 MHz | schematic, extracted array | bandwidth |
+| pedestal spread, 5 mismatch samples at tt | at most 6 mV | 1.50 to 1.93 mV in samples 1 to 4; no figure in sample 5 | | | 4.07 mV | schematic, extracted array | pedestal |
+| strobe rms from the grid | at most 12 ps | 5.17 ps at -40 C, 2.40 ps at 85 C | 4.14 ps at -40 C, 2.14 ps at 85 C | 10.18 ps at -40 C, 4.70 ps at 85 C | 1.8 ps | schematic, extracted array | dll |
+| strobe rms, 5 mismatch samples at tt | at most 12 ps | 4.61 to 8.43 ps | | | 3.6 ps | schematic, extracted array | dll |
+| lock from reset | at most 200 cycles | 18 at 85 C; none at -40 C (settles 15.5 ps short) | 20 at -40 C; none at 85 C (28.2 ps long) | none (34.4 and 14.2 ps short) | not met | schematic | dll |
+| lock, 5 mismatch samples at tt | at most 200 cycles | 13 to 15 in three samples; none in two (14.7 and 10.7 ps short) | | | not met | schematic | dll |
+| line ripple | at most 5 ps | 0.92 and 0.66 ps | 1.71 and 0.96 ps | 1.14 and 0.55 ps | 3.3 ps | schematic | dll |
+| slope ratio, 8-bit over 10-bit | 3.92 to 4.08 | 3.992 | 3.990 | 3.980 | 0.060 | schematic | ramp |
+| stored-sample noise at 85 C (.noise estimate) | at most 0.35 mV | 0.174 mV | 0.167 mV | 0.182 mV | 0.168 mV | schematic, extracted array | noise |
+| average power, one record of ten turns and one 8-bit conversion | at most 3.5 mW | 0.573 mW | | | 2.93 mW | schematic, extracted array | power |
+| model against transistors, mid-scale 8-bit code, worst cell | at most 2 LSB | 1 LSB | 2 LSB | 1 LSB | 0 LSB | model and schematic | model |
+| ENOB at the 10-bit range, 20 MHz full-span sine (stretch) | at least 7.5 bits | 6.75 bits | 8.40 bits | 4.88 bits | not met at tt and fast | model | model |
+| logic bench | 0 failures of at least 1000 checks | 0 of 1732 | | | met | RTL | logic |
+| logic reset | 0 unknown outputs | 0 | | | met | RTL | logic |
+| setup slack, slow Liberty corner, 5 % derate | at least 0 | 0.140 ns | | | 0.140 ns | routed | flow |
+| hold slack, slow Liberty corner | at least 0 | 0.274 ns | | | 0.274 ns | routed | flow |
+| setup slack, fast Liberty corner | at least 0 | 0.809 ns | | | 0.809 ns | routed | flow |
+| hold slack, fast Liberty corner | at least 0 | 0.116 ns | | | 0.116 ns | routed | flow |
+| detailed-route violations and unrouted nets | 0 | 0 | | | met | routed | flow |
 
-The lock row is not met. A lock figure needs the settled line delay within 10 ps of one period, and the pump's static offset, which moves with the corner and temperature, leaves it 15 to 34 ps off at fast, at tt and -40 C, at slow and 85 C and in one mismatch sample. Where the figure is given the loop locks in 15 to 20 cycles. The strobe rows still hold, because the offset only shifts the four cells that close on the next period's taps. Six pump designs have been tried (see the notes on the delay-locked line).
+In the sign-off run two benches stopped without a figure. The linearity bench at fast read its codes 0.5 ns before the top cell of the ramp record had latched, because that conversion takes 1.35 us there; the benches now read 1.45 us after the trigger, and `signoff sim` of the linearity bench at fast then gave 1.39 LSB with 16 cells converted. The pedestal bench of sample 5 stopped because trig_cell at its analog node differed from the logic's own log, a lost d_cosim edge caught as intended; the readout now passes one slot of another address first, so the logic wrapper sends every output again before the first one is read. The figures from CI's run of the committed benches are not copied here.
 
-The power row covers every transistor of the channel; the logic's own power comes from the flow, which is not built yet. While recording the channel draws 3.94 mW and while converting 0.43 mW at typical (power bench, recording_mw and converting_mw). A longer wait before the trigger moves the average toward the recording figure.
+The lock row is not met. A lock figure needs the settled line delay within 10 ps of one period, and the pump's static offset, which moves with corner and temperature, leaves it 14 to 34 ps off at fast, at tt and -40 C, at slow and 85 C and in two mismatch samples. Six pump designs have been tried (see the notes on the delay-locked line). The strobe rows hold, because the offset only moves the four cells that close on the next period's taps.
+
+The flow bench runs at one corner because the flow times its own slow and fast Liberty corners in one run. The logic draws 2.51 mW at typical (flow bench, with clk_cnt and clk_line running all the time), and the goal `channel_power_with_logic_mw` adds it to the channel's 0.573 mW: 3.09 mW against 3.5 mW (sign-off run). While recording the channel draws 3.93 mW and while converting 0.42 mW at typical (power bench), so a long wait before the trigger moves the average toward the recording figure.
 
 ## Rows of the project's own
 
@@ -67,64 +115,89 @@ Each guards a repair found at the review of the first landing. They are not lock
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | trigger_index, wrong indices over the five phases that once failed | 0 | 0 | 0 | 0 | trigger_phases |
-| capture margin after the last transparent enable, before the newest release | | 736 ps, 1137 ps | 701 ps, 1134 ps | 744 ps, 1108 ps | trigger_phases |
+| capture margins after the last transparent enable and before the newest release | | 737 ps, 1137 ps | 701 ps, 1134 ps | 744 ps, 1108 ps | trigger_phases |
 | hold_vin_extremes, extra change of a held cell with the pin at a rail | at most 0.29 mV | 0.000 mV | 0.000 mV | 0.005 mV | hold_droop |
 | early_trigger_valid, valid after a trigger 2 ns after arm | 0 | 0 | 0 | 0 | early_trigger |
 | early_trigger_converted | 16 cells | 16 | 16 | 16 | early_trigger |
-| instants_at_pin, each cell's instant at the pin from the grid | at most 12 ps | 76.4 ps | 70.2 ps | 83.0 ps | placement |
-| top_cells_shift, settled top cells after a step against a flat record | at most 1 code | 8 codes | 12 codes | 5 codes | placement |
+| instants_at_pin, each cell's instant at the pin from the grid | at most 12 ps | 40.7 ps | 36.5 ps | 47.5 ps | placement |
+| top_cells_shift, settled top cells after a step against a flat record | at most 1 LSB | 2 LSB | 4 LSB | 3 LSB | placement |
 
-The last two rows are not met. A full-span step at the pin couples through the sink's drain overlap into the follower's filtered sink gate and leaves the bus several mV low for about 200 ns, so cells after a step read low, and on a one-turn ramp the instants run off the grid by a slope (see the notes on the sampling path). The comparators' own load on the ramp adds the conversion's share of the shift (ramp bench: the eight-bit slope changes by 3.7 to 6.7 % with the comparators' states).
+The last two rows are not met. The input buffer's gate capacitor removed the sampling memory behind them (a full-span step left the bus 9.2 mV low for 200 ns; buffer_step now gives 0.21 to 0.24 mV), which took top_cells_shift from 8, 12 and 5 LSB and instants_at_pin from 76, 70 and 83 ps. What is left of top_cells_shift is the conversion's: the comparators' ramp inputs load the ramp differently once they have flipped (ramp bench: the top cell of a half-and-half copy flips 5.0 to 10.7 counts early). A ramp buffer and a ratioed comparator pair cured that on the block benches but cost the linearity row at slow (see the notes on the conversion analog). What is left of instants_at_pin is the held cells' pull by the bus through 1.15 fF of drawn wiring (0.7 % of every later bus move) and the last three cells, which close with no window opening beside them (see the notes on the sampling path and on the strobe). With the spacing fitted, the instants lie within 9.5, 14.9 and 10.4 ps rms of a line (placement, fitted_rms_ps).
+
+## Curves
+
+Each plot is drawn by `make datasheet-plots` from the run folders of the sign-off run, by the script named under it.
+
+![Pulse record at typical](pulse_tt.png)
+
+The 300 ps-rise pulse at typical, raw and pedestal corrected (`scripts/plot_pulse.py`, pulse bench).
+
+![Linearity residual by cell](linearity_slow.png)
+
+Each cell's distance from the line fitted through the pedestal-corrected codes of the slow-ramp record at slow, the worst corner (`scripts/plot_datasheet.py linearity`). The three newest cells stand above the line, for the reason given under the rows of the project's own.
+
+![Line lock from reset](lock_tt.png)
+
+Line delay less one period for each reference cycle after dll_rst falls, tt at 85 C (`scripts/plot_datasheet.py lock`, dll bench, lock deck).
+
+![Bandwidth at slow](bandwidth_slow.png)
+
+Pin to tracking cell at the top of the span, slow, both temperatures (`scripts/plot_datasheet.py bandwidth`, bandwidth bench).
+
+![Ramp at both slopes](ramp_tt.png)
+
+The ramp at the 8-bit and the 10-bit slope at tt, with the window over which the slope ratio is measured (`scripts/plot_datasheet.py ramp`, ramp bench).
+
+![Model against transistors](model_codes.png)
+
+Mid-scale 8-bit codes of the 16 cells from the model and from the transistors in the same run, at each corner (`scripts/plot_model.py`, model bench).
 
 ## The drawn cell array
 
-`signoff run signoff/sca_array.toml` judges the array alone and ends SIGNOFF PASS: zero DRC errors in the kit's deck, LVS matched (54 devices), and the tracking bandwidth from a source with the input buffer's own output impedance at the bus end to the farthest of four tracking cells, 2274 MHz at slow and -40 C and 1802 MHz at 85 C (limit 800 MHz, tracking bench). The extracted bus wiring carries 97 fF against the 60 fF that the schematic once estimated, and the bus's R times C, from the layout script's geometry, is 0.36 ps. The layout fault (one capacitor drawn 10 um by 9 um) is caught by LVS. The layout is 234 um by 27 um.
+`signoff run signoff/sca_array.toml` judges the array alone and ends SIGNOFF PASS: zero DRC errors in the kit's deck, LVS matched (54 devices), and the tracking bandwidth from a source with the input buffer's own output impedance at the bus end to the farthest of four tracking cells, 2274 MHz at slow and -40 C and 1802 MHz at 85 C (limit 800 MHz, tracking bench). The extracted bus wiring carries 97 fF against the 60 fF that the schematic once estimated, and the bus's R times C, from the layout script's geometry, is 0.36 ps. The layout fault (one capacitor drawn 10 um by 9 um) is caught by LVS. These figures come from the last run of that configuration, whose block is unchanged.
 
 ![Sampling cell array](sca_array_layout.png)
 
 ## Figures behind the rows
 
+From the sign-off run unless named.
+
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| bus capacitance, four cells tracking | 1149 fF (-40 C) | 1233 fF (-40 C) | 1051 fF (-40 C) | bandwidth |
-| tracking cell capacitance | 204 fF | 207 fF | 194 fF | bandwidth |
-| switch overdrive at the top of the span | 0.45 V | 0.31 V at -40 C, 0.29 V at 85 C | 0.60 V | bandwidth |
-| switch on-resistance at the top | 153 ohm | 248 ohm at -40 C, 322 ohm at 85 C | 112 ohm | bandwidth |
-| follower gain (small signal) | 0.820 | 0.825 | 0.823 | bandwidth |
-| rise and fall lag from pin to bus, full-span pulse | 31.9 ps, 33.0 ps | | | pulse |
-| noise by source at 85 C: switch, follower, sink, filter, bias_gen | 0.165, 0.037, 0.036, 0.029, 0.017 mV | | | noise |
+| bus capacitance, four cells tracking | | 1221 fF at -40 C, 1283 fF at 85 C | | bandwidth |
+| tracking cell capacitance | | 214 fF at -40 C, 210 fF at 85 C | | bandwidth |
+| follower gain (small signal, mid-span) | | 0.848 at -40 C, 0.835 at 85 C | | bandwidth |
+| rise and fall lag from pin to bus, 300 ps pulse | 36.3 ps, 38.6 ps | | | pulse |
+| noise by source at 85 C: follower, sink, bias lines, bias_gen, the rest (switch and kT/C) | 0.037, 0.038, 0.016, 0.011, 0.165 mV | 0.033, 0.034, 0.016, 0.011, 0.159 mV | 0.039, 0.041, 0.016, 0.011, 0.172 mV | noise |
+| bus error 1 to 4 ns after a full-span step | 0.230 mV | 0.240 mV | 0.212 mV | buffer_step (signoff sim, each corner) |
 | 8-bit ramp slope | 0.545 V/us | 0.475 V/us | 0.612 V/us | ramp |
-| largest change of a held cell over 8.2 us, pin at mid-span | 0.06 mV | 0.04 mV | 7.2 mV (bottom cell, held switches leak at 85 C) | hold_droop |
-| conversion time, flat record at mid-span | 1095 ns | | | power |
-| boosted switch gate (7 um switch) | 1.44 V | 1.35 V | 1.52 to 1.53 V | dll |
-| control-voltage change over an 8.2 us gated hold | -2.8 mV at -40 C, 5.7 mV at 85 C | -3.4 mV at -40 C, -4.1 mV at 85 C | -3.5 mV at -40 C, 68 mV at 85 C | dll |
-| reference cycles to relock after the hold | 7 at -40 C, 12 at 85 C | 26 at -40 C, 24 at 85 C | 8 at -40 C, 7 at 85 C | dll |
-| settled line delay from one period | -15.6 ps at -40 C, 3.0 ps at 85 C | 1.6 ps at -40 C, 28.2 ps at 85 C | -34.4 ps at -40 C, -14.6 ps at 85 C | dll |
-| settled line delay, 5 mismatch samples | -16.8 to -4.2 ps | | | dll |
-| pump charge per cycle at zero phase error, 0.5 to 0.8 V | -0.32 to -0.08 fC | | | pump_charge |
-
-The bus and cell capacitance, switch overdrive and on-resistance, follower gain, pulse lags, noise split and boosted gate above come from the earlier sign-off run with the schematic array and are not refreshed here; the rest comes from this sign-off run, except pump_charge, which carries no row and was run with `signoff sim` at tt.
-
-## Operating-point benches
-
-The comparator_op and buffer_dc benches carry no row, so the sign-off run does not run them; `make op-benches` runs them at every corner with `signoff sim`. `make crossed-corners` runs the block benches at the crossed corners, and its results are in the notes on crossed corners.
+| 8-bit slope change with the comparators' states, top-cell shift | 5.05 %, 8.1 counts | 3.69 %, 5.0 counts | 6.67 %, 10.7 counts | ramp |
+| largest change of a held cell over 8.2 us, pin at mid-span | 0.04 mV | 0.04 mV | 7.2 mV (bottom cell; held switches leak at 85 C) | hold_droop |
+| control-voltage change over an 8.2 us gated hold | -2.9 mV at -40 C, 0.3 mV at 85 C | -2.7 mV at -40 C, -5.1 mV at 85 C | -5.1 mV at -40 C, 29.0 mV at 85 C | dll |
+| reference cycles to relock after the hold | 3 at -40 C, 6 at 85 C | 6 at -40 C, 11 at 85 C | 3 at -40 C, 9 at 85 C | dll |
+| settled line delay from one period | -15.5 ps at -40 C, 3.0 ps at 85 C | 1.6 ps at -40 C, 28.2 ps at 85 C | -34.4 ps at -40 C, -14.2 ps at 85 C | dll |
+| settled line delay, 5 mismatch samples | -14.7 to 8.1 ps | | | dll |
+| boosted switch gate (7 um switch) | 1.41 V at -40 C, 1.41 V at 85 C | 1.31 V | 1.48 to 1.50 V | dll |
+| conversion time, flat record at mid-span | 1103 ns | | | power |
+| held control voltage at fast, 85 C: currents into vctl | | | up source 13.6 nA, down source -2.9 nA, starving gates -3.4 nA, reset stack 0.13 nA | pump_hold (signoff sim, fast) |
 
 ## CPU time
 
-One ngspice thread a run, as the benches report it (cpu_s) in the sign-off run.
+One ngspice thread a run, as the benches report it (cpu_s) in the sign-off run, on a machine whose 8 cores ran the whole run at once.
 
 | Bench | CPU |
 |---|---|
-| pulse (lock search and two records) | 1090 s |
-| linearity (lock search and two records) | 1060 s at tt, 941 s at slow, 1140 s at fast |
-| pedestal (lock search and one record, each sample) | 602 to 632 s |
-| power (lock search and one ten-turn record) | 785 s |
-| placement (lock search, two records and three short records, four of them side by side) | 1530 to 1960 s |
-| early_trigger (lock search and one record) | 399 to 446 s |
-| trigger_phases (lock search and five phase runs, side by side) | 956 to 1120 s |
-| dll (lock from reset, strobe at lock, gated hold and 40-cycle restart) | 488 to 737 s, each corner and sample |
-| pump_charge | 140 s at tt |
-| bandwidth, noise, ramp, hold_droop | 5 to 170 s each |
+| pulse (lock search and two records) | 598 s |
+| linearity (lock search and two records) | 653 s at tt, 572 s at slow, 663 s at fast (signoff sim) |
+| pedestal (lock search and one record, each sample) | 347 to 353 s |
+| power (lock search and one ten-turn record) | 458 s |
+| placement (lock search, two records and three short records, four of them side by side) | 899 s at tt, 804 s at slow, 931 s at fast |
+| early_trigger (lock search and one record) | 200 to 227 s |
+| trigger_phases (lock search and five phase runs, side by side) | 518 to 626 s |
+| model (lock search, block runs, two held records and one record) | 861 s at tt, 763 s at slow, 877 s at fast |
+| dll (lock from reset, strobe at lock, gated hold and restart) | 353 to 415 s at the corners, 244 to 259 s a mismatch sample |
+| flow (OpenROAD flow and three OpenSTA sessions) | about 450 s on two threads |
+| bandwidth, noise, ramp, hold_droop | under a CPU minute to about two each |
 | logic | 3 s |
 
-A whole-channel record costs 6 to 10 CPU minutes, over the 6 minutes that the plan allows, because about 1400 PSP devices are evaluated at every time point. The sign-off run took 56 minutes on 8 cores (its spec check 3364 s), over the 30 minutes that the plan aims at; the placement bench alone runs about 25 minutes at each corner.
+The spec check of the sign-off run took 2136 s (36 minutes) on 8 cores. Its faults, which rerun the model bench at three corners with the range pin inverted, were stopped before they ended, so that run gives no total; CI aims at 45 minutes, and what it takes is in the pending list.

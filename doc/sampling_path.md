@@ -105,7 +105,9 @@ The error stays within 0.01 mV from 1 to 4 ns after the step. It falls back over
 - Recording power at tt is 2.66 mW against 2.4 mW, because the follower current rises from 1.95 to 2.28 mA over the span with the sink's output conductance.
 - One operating point still falls back to a transient operating point in the bandwidth and noise benches at slow, 85 C, and in buffer_dc at tt. The figures agree with those of the earlier runs whose operating point converged directly.
 - Pedestal and channel charge, slewing on a 300 ps edge, hold droop while converting and mismatch were not simulated here.
-- The gate capacitor was checked on the buffer's own benches only. The placement, linearity, pedestal and pulse benches have not been run with it.
+- The gate capacitor is about 25000 um² of gate, several times the drawn array, and it is not drawn. At power-up the sink gate settles over about 100 us.
+- A held cell follows the bus by 0.7 % of every move after its close. The extraction of the drawn array carries 1.15 fF from the bus to each cell node (the switch's source and drain wiring side by side), and a held cell rose 2.1 mV when the bus moved 0.30 V (the extracted array alone, cells held, tt; the schematic array gives under 1 uV). On a ramp across the record the oldest cell therefore reads about 1.6 mV high, a gain change that the fitted line of the linearity row removes but that the placement bench reads as instants that drift over the record, by about 26 ps as estimated from that ratio and the ramp. A switch with less side-by-side wiring or a series switch with a grounded middle would cut it; neither is drawn yet.
+- The last three cells of a record close with no window opening beside them, and they hold about 2 mV more than the others on a ramp (see the notes on the strobe).
 
 ## Design failures met
 

@@ -45,13 +45,15 @@ These come from a scratch bench of one strobe_gate driving a 4 um switch; the dl
 
 ## Trigger sweep
 
-`make trigger-sweep` steps the trigger across one tap interval in 10 ps steps at tt, slow and fast and writes `doc/trigger_sweep_CORNER.txt`: the index, the newest written cell, the peak gate of the first refused cell, the capture's margin after the last transparent enable fell and before the newest enable is released, and the captured word. The trigger_phases bench of the sign-off runs the five phases at which the old capture failed (100 to 180 ps) at every corner, and the row trigger_index counts the phases whose index names another cell than the newest written one.
+`make trigger-sweep` steps the trigger across one tap interval in 10 ps steps (25 phases) at tt, slow and fast and writes `doc/trigger_sweep_CORNER.txt`: the index, the newest written cell, the peak gate of the first refused cell, the capture's margin after the last transparent enable fell and before the newest enable is released, the lowest level of the newest enable between the stop and the capture, and the captured word. Each margin is taken at the enable's last fall, because at the phase where the newest cell changes the newest enable can dip for a few ps as run falls and recover. The trigger_phases bench of the sign-off runs the five phases at which the old capture failed (100 to 180 ps) at every corner, and the row trigger_index counts the phases whose index names another cell than the newest written one.
 
-| Corner | Wrong indices | Margin after the last transparent enable | Margin before the newest release | Run |
-|---|---|---|---|---|
-| tt | 0 of 5 | 736 ps | 1137 ps | trigger_phases, tt |
-| slow | 0 of 5 | 701 ps | 1134 ps | trigger_phases, slow |
-| fast | 0 of 5 | 744 ps | 1108 ps | trigger_phases, fast |
+| Corner | Wrong indices | Margin after the last transparent enable | Margin before the newest release | Newest enable, lowest before the capture | Run |
+|---|---|---|---|---|---|
+| tt | 0 of 25 | 728 ps | 1062 ps | 0.60 V (at 40 ps) | make trigger-sweep, tt |
+| slow | 0 of 25 | 701 ps | 1134 ps | 0.64 V (at 190 ps) | make trigger-sweep, slow |
+| fast | 0 of 25 | 734 ps | 991 ps | 0.64 V (at 90 ps) | make trigger-sweep, fast |
+
+At the one phase of each corner where the newest cell changes, run falls while that cell's enable latch is closing, and its output dips to about vdd/2 for about 10 ps before it recovers; at the next phase the dip is already shallower (0.92 V at 50 ps at tt). The latch resolves long before the capture 0.7 ns later and before its window opens, so the index and the written cells agree, but a phase step finer than 10 ps was not run. The five CI phases were also run at the six crossed corners (see the notes on crossed corners), with no wrong index; the full sweep was not run there.
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -60,3 +62,4 @@ These come from a scratch bench of one strobe_gate driving a 4 um switch; the dl
 | The enable latched on the cell's own tap could let a short pulse through the window when run fell just before tap k. | The latch output needs a latch delay to fall, while tap k reaches the window gate at once. | The enable is latched on tap k-2 (second review S4). |
 | The trigger index was captured from the taps, so the capture and the enable decided the same race apart. | Two latches with opposite roles see one edge. | The enable word itself is captured (second review S2). |
 | At slow, for half the trigger phases, the captured enable word was all zeros. | The capture delay of five long-L inverters grew at slow until the newest enable had been released before the capture latches closed. An unlocked chain races a locked grid. | The capture is timed by three delay_stage cells on vctl, about 0.9 ns at every corner. |
+| The last three cells of a ramp record held about 2 mV more than the others against the bus at their closing instant (four linearity runs at slow, with the present or the earlier input buffer and comparator; the earlier buffer with the earlier comparator was not rerun), and at tt they sampled 16 ps later than the trend at the pin (placement, tt). | The window of cell k+4 opens on the edge of tap k+4 that closes cell k, one inverter sooner than the close, so every closing cell but the last three sees the opening cell's gate kick and charge sharing on the bus (a bump of about 5 mV before the close and a dip of about 6 mV after it, linearity at slow). | Two inverters on the opening tap, so the window opens after the close, were tried: the switch-gate instants of a held record then lost their even spacing (a 24 ps step, gate rms 10.3 ps against 4.2 ps, placement at tt), so the change was taken out. Not fixed. |
