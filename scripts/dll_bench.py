@@ -92,11 +92,10 @@ def hold_deck(env, levels, vctl):
     lock_ns = 8 * bench.PERIOD_NS
     restart = lock_ns + HOLD_NS
     stop = restart + RESTART_CYCLES * bench.PERIOD_NS
-    points = bench.clock_points(env.vdd, 1.0, lock_ns, bench.PERIOD_NS)
-    points += bench.clock_points(env.vdd, restart, stop, bench.PERIOD_NS)[1:]
+    lock_points = bench.clock_points(env.vdd, 1.0, lock_ns, bench.PERIOD_NS)
+    points = lock_points + bench.clock_points(env.vdd, restart, stop, bench.PERIOD_NS)[1:]
     # Hold the detector in reset from the low phase after the last reference edge, as strobe_control
     # does when it gates the clock, so the line's last edge finds no partner. Start it in reset too.
-    lock_points = bench.clock_points(env.vdd, 1.0, lock_ns, bench.PERIOD_NS)
     last_rise = max(t for (t, v), (_, after) in zip(lock_points, lock_points[1:]) if v == 0 and after > 0)
     gate = last_rise + 0.75 * bench.PERIOD_NS
     hold = bench.pwl([(0, env.vdd), (0.5, env.vdd), (0.5 + bench.EDGE_NS, 0), (gate, 0), (gate + bench.EDGE_NS, env.vdd),

@@ -185,27 +185,28 @@ def window(time, values, start, stop):
     return [t for t, _ in pairs], [v for _, v in pairs]
 
 
-def first_crossing(time, values, level, rising, after=None):
-    """Time of the first crossing of a level in a waveform, by linear interpolation."""
+def crossings(time, values, level, rising, after=None):
+    """Times of every crossing of a level in a waveform after a time, by linear interpolation."""
     for index in range(len(values) - 1):
         if after is not None and time[index + 1] <= after:
             continue
         low, high = values[index], values[index + 1]
-        crosses = low < level <= high if rising else low > level >= high
-        if crosses:
-            return time[index] + (level - low) * (time[index + 1] - time[index]) / (high - low)
+        if (low < level <= high) if rising else (low > level >= high):
+            yield time[index] + (level - low) * (time[index + 1] - time[index]) / (high - low)
+
+
+def first_crossing(time, values, level, rising, after=None):
+    """Time of the first crossing of a level in a waveform, by linear interpolation."""
+    for found in crossings(time, values, level, rising, after):
+        return found
     raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4f}")
 
 
 def last_crossing(time, values, level, rising, after=None):
     """Time of the last crossing of a level in a waveform after a time, by linear interpolation."""
     found = None
-    for index in range(len(values) - 1):
-        if after is not None and time[index + 1] <= after:
-            continue
-        low, high = values[index], values[index + 1]
-        if (low < level <= high) if rising else (low > level >= high):
-            found = time[index] + (level - low) * (time[index + 1] - time[index]) / (high - low)
+    for found in crossings(time, values, level, rising, after):
+        pass
     if found is None:
         raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4f}")
     return found

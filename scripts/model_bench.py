@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import channel_bench as bench  # noqa: E402
 import measure  # noqa: E402
 from model import Channel  # noqa: E402
-from model.analysis import sine_enob, worst_distance  # noqa: E402
+from model.analysis import sine_enob  # noqa: E402
 from model.parameters import save_parameters  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -273,13 +273,11 @@ def check_conversion_start(log):
 
 def agreement(model_codes, transistor_codes):
     """Worst cell's distance in codes; a cell that never latched on either side counts as the whole range."""
-    distances = []
-    for model_code, transistor_code in zip(model_codes, transistor_codes):
-        if model_code <= 0 or transistor_code <= 0:
-            distances.append(NOT_LATCHED_DISTANCE)
-        else:
-            distances.append(abs(model_code - transistor_code))
-    return worst_distance(distances, [0] * len(distances))
+    distances = [NOT_LATCHED_DISTANCE if model_code <= 0 or transistor_code <= 0 else abs(model_code - transistor_code)
+                 for model_code, transistor_code in zip(model_codes, transistor_codes)]
+    if not distances:
+        raise measure.MeasureError("no cells to compare")
+    return float(max(distances))
 
 
 def main():
