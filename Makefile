@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/presto_strobe.toml
 VVP := build/rtl/conversion_control_cosim.vvp
 
-.PHONY: all rtl layout pulse test pytest signoff logic-bench flow op-benches trigger-sweep crossed-corners model-records datasheet-plots clean
+.PHONY: all rtl layout pulse test pytest signoff logic-bench flow op-benches trigger-sweep trigger-sweep-crossed crossed-corners model-records datasheet-plots clean
 
 all: pulse
 
@@ -65,6 +65,13 @@ trigger-sweep: rtl layout
 	for corner in tt slow fast; do \
 	  signoff sim bench/sweep/trigger_sweep.toml trigger_sweep --corner $$corner || exit 1; \
 	  cp build/signoff/trigger_sweep.sim.trigger_sweep/spec/trigger_sweep/$$corner/sweep.txt doc/trigger_sweep_$$corner.txt; \
+	done
+
+# The whole trigger sweep at each crossed corner, two phases at a time
+trigger-sweep-crossed: rtl layout
+	for corner in $(CROSSED_CORNERS); do \
+	  signoff sim bench/sweep/crossed_corners.toml trigger_sweep --corner $$corner --out build/crossed/sweep_$$corner || exit 1; \
+	  cp build/crossed/sweep_$$corner/spec/trigger_sweep/$$corner/sweep.txt doc/trigger_sweep_$$corner.txt; \
 	done
 
 # Run each block's shortest bench once at the crossed corners
