@@ -2,7 +2,7 @@
 `timescale 1ps/1ps
 
 module conversion_control #(
-    parameter int STOP_CYCLES = 4,
+    parameter int STOP_CYCLES = 1,
     parameter int SETTLE_CYCLES = 112,
     parameter int RELOCK_CYCLES = 40
 ) (

@@ -41,12 +41,11 @@ TAP_LOAD_FF = 20
 CONTROL_OUTPUTS = ("line_en", "conv_en", "ramp_rst")
 # Cells are read 5 ns after the trigger, after the last window has closed and before conv_en rises
 HELD_READ_NS = 5.0
+# Flat levels of the placement figures; the middle one is the linearity row's flat record
 PLACEMENT_LEVELS = (0.76, 0.90, 1.04)
 # Cells whose instant lies 850 ps or more after the step, where the follower has settled to 0.1 LSB
 SETTLED_POSITION = 11
 EARLY_TRIGGER_NS = 2.0
-HELD_LOCK_CYCLES = 2
-HELD_TURNS = 2
 
 
 def progress(message):
@@ -457,14 +456,13 @@ def held_voltages(figures):
     return [figures[f"held{k}"] for k in range(measure.CELLS)]
 
 
-def held_timing():
-    """A short record read at the cells: two cycles from the locked start and the two turns that its samples span."""
-    return Timing(HELD_TURNS, convert=False, lock_cycles=HELD_LOCK_CYCLES)
-
-
 def run_held(env, levels, vctl, name, vin_points):
-    """A record that is stopped and read at the cells, without conversion: held voltages and gate instants."""
-    figures, cpu = run_ngspice(env, name, record_deck(env, levels, vctl, vin_points, held_timing()))
+    """A record that is stopped and read at the cells, without conversion: held voltages and gate instants.
+
+    It is timed as a converted record up to the read. Held records of two turns from two lock
+    cycles once stood in for the middle and bottom levels and put the cells' transfer a few mV off
+    that of the four-turn records beside them (design failures in the notes on the channel)."""
+    figures, cpu = run_ngspice(env, name, record_deck(env, levels, vctl, vin_points, Timing(RECORD_TURNS, convert=False)))
     missing = [f"s{k}" for k in range(measure.CELLS) if f"s{k}" not in figures]
     if missing:
         raise SystemExit(f"channel_bench: measures missing: {', '.join(missing)}")
@@ -539,12 +537,39 @@ def bench_pulse(env, levels, vctl):
 
 
 def bench_linearity(env, levels, vctl):
-    flat, cpu_flat = run_record(env, levels, vctl, "flat", vin_flat((SPAN_BOTTOM + SPAN_TOP) / 2))
+    """The ramp record's codes against a line (the linearity row), and from the same records the
+    placement figures: the settled top cells beside bottom cells, and each cell's sampling instant at the pin."""
+    bottom, middle, top = PLACEMENT_LEVELS
+    flat, cpu = run_record(run_folder(env, "flat"), levels, vctl, "flat", vin_flat(middle))
     ordered = flat.ordered_instants()
-    # Cross the span over the 16 instants as seen at the cells
+    # Cross the span over the 16 instants as seen at the cells, and step it between the middle two
     start = ordered[0] - FOLLOWER_DELAY_NS
     stop = ordered[-1] - FOLLOWER_DELAY_NS
-    ramp, cpu_ramp = run_record(env, levels, vctl, "ramp", vin_ramp(start, stop))
+    step = (ordered[7] + ordered[8]) / 2 - FOLLOWER_DELAY_NS
+    jobs = {"ramp": lambda folder: run_record(folder, levels, vctl, "ramp", vin_ramp(start, stop)),
+            "top": lambda folder: run_record(folder, levels, vctl, "top", vin_flat(top)),
+            "mixed": lambda folder: run_record(folder, levels, vctl, "mixed", vin_step(step, bottom, top)),
+            "bottom": lambda folder: run_held(folder, levels, vctl, "bottom", vin_flat(bottom))}
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {name: pool.submit(job, run_folder(env, name)) for name, job in jobs.items()}
+        results = {name: future.result() for name, future in futures.items()}
+    ramp, ramp_cpu = results["ramp"]
+    flat_top, top_cpu = results["top"]
+    mixed, mixed_cpu = results["mixed"]
+    held_bottom, bottom_instants, bottom_cpu = results["bottom"]
+    cpu += ramp_cpu + top_cpu + mixed_cpu + bottom_cpu
+    order = gate_order(flat.instants_ns)
+    for name, instants in (("ramp", ramp.instants_ns), ("top", flat_top.instants_ns), ("mixed", mixed.instants_ns),
+                           ("bottom", bottom_instants)):
+        if gate_order(instants) != order:
+            raise SystemExit(f"channel_bench: the {name} record closed its cells in another order")
+    if measure.unroll(list(range(measure.CELLS)), flat.trigger_cell) != order:
+        raise SystemExit("channel_bench: the flat record's gate order does not end on its trigger cell")
+    for name, record in (("ramp", ramp), ("top", flat_top), ("mixed", mixed)):
+        if record.trigger_cell != flat.trigger_cell:
+            raise SystemExit(f"channel_bench: the {name} record stopped on another cell than the flat record")
+
+    # The linearity row
     report("converted_cells", measure.converted_cells(ramp.codes))
     report("inl_lsb", measure.inl_lsb(ramp.codes, flat.codes, ramp.trigger_cell))
     ordered_codes = measure.unroll(measure.corrected(ramp.codes, flat.codes), ramp.trigger_cell)
@@ -555,7 +580,27 @@ def bench_linearity(env, levels, vctl):
             f"{t:.4f} {f} {r} {c:.2f}\n" for t, f, r, c in zip(
                 ordered, measure.unroll(flat.codes, ramp.trigger_cell),
                 measure.unroll(ramp.codes, ramp.trigger_cell), ordered_codes)))
-    return cpu_flat + cpu_ramp
+
+    # The settled top cells against the flat record at the top
+    report("top_shift_lsb", measure.code_shift(mixed.codes, flat_top.codes, flat.trigger_cell, SETTLED_POSITION))
+    report("top_shift_all_lsb", measure.code_shift(mixed.codes, flat_top.codes, flat.trigger_cell, measure.CELLS // 2))
+
+    # Each cell's instant at the pin through its transfer at three levels
+    held = {"bottom": held_bottom, "middle": flat.held, "top": flat_top.held, "ramp": ramp.held}
+    unrolled = {name: measure.unroll(values, flat.trigger_cell) for name, values in held.items()}
+    pin = measure.pin_instants_ns(PLACEMENT_LEVELS, [unrolled["bottom"], unrolled["middle"], unrolled["top"]],
+                                  unrolled["ramp"], (start, RAMP_START_V), (stop, RAMP_STOP_V))
+    residuals = measure.grid_residuals_ps(pin)
+    progress("instants at the pin from the grid, oldest first (ps): " + " ".join(f"{r:.1f}" for r in residuals))
+    report("instants_rms_ps", measure.grid_error_ps(pin))
+    report("last_cells_ps", sum(residuals[-3:]) / 3 - sum(residuals[:-3]) / (measure.CELLS - 3))
+    report("gate_rms_ps", measure.grid_error_ps(ordered))
+    # Fit the spacing too, which takes out a ramp gain that differs from the flat records' gain
+    spacing, free = measure.line_fit([instant * 1e3 for instant in pin])
+    report("fitted_spacing_ps", spacing)
+    report("fitted_rms_ps", measure.rms_spread(free))
+    report("fitted_last_cells_ps", sum(free[-3:]) / 3 - sum(free[:-3]) / (measure.CELLS - 3))
+    return cpu
 
 
 def bench_pedestal(env, levels, vctl):
@@ -598,63 +643,6 @@ def gate_order(instants):
     return sorted(range(measure.CELLS), key=lambda cell: instants[cell])
 
 
-def bench_placement(env, levels, vctl):
-    """Codes of the top cells beside bottom cells, and every cell's sampling instant at the pin."""
-    bottom, middle, top = PLACEMENT_LEVELS
-
-    # Find the sampling instants from a short record at mid-span
-    held = {}
-    held["middle"], instants, cpu = run_held(run_folder(env, "middle"), levels, vctl, "middle", vin_flat(middle))
-    order = gate_order(instants)
-    ordered = sorted(instants)
-    shift = Timing(RECORD_TURNS).trigger - held_timing().trigger
-    step = (ordered[7] + ordered[8]) / 2 + shift - FOLLOWER_DELAY_NS
-    ramp_start, ramp_stop = ordered[0] - FOLLOWER_DELAY_NS, ordered[-1] - FOLLOWER_DELAY_NS
-
-    # Run the flat top and the half-bottom, half-top records, and the rest of the short ones, side by side
-    jobs = {"top": lambda folder: run_record(folder, levels, vctl, "top", vin_flat(top)),
-            "mixed": lambda folder: run_record(folder, levels, vctl, "mixed", vin_step(step, bottom, top)),
-            "bottom": lambda folder: run_held(folder, levels, vctl, "bottom", vin_flat(bottom)),
-            "ramp": lambda folder: run_held(folder, levels, vctl, "ramp", vin_ramp(ramp_start, ramp_stop))}
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = {name: pool.submit(job, run_folder(env, name)) for name, job in jobs.items()}
-        results = {name: future.result() for name, future in futures.items()}
-    flat, flat_cpu = results["top"]
-    mixed, mixed_cpu = results["mixed"]
-    cpu += flat_cpu + mixed_cpu
-    for name in ("bottom", "ramp"):
-        held[name], instants, held_cpu = results[name]
-        cpu += held_cpu
-        if gate_order(instants) != order:
-            raise SystemExit(f"channel_bench: the {name} record closed its cells in another order")
-    if gate_order(flat.instants_ns) != order or measure.unroll(list(range(measure.CELLS)), flat.trigger_cell) != order:
-        raise SystemExit("channel_bench: the top record's order differs from the short records'")
-    if mixed.trigger_cell != flat.trigger_cell:
-        raise SystemExit("channel_bench: the two converted records stopped on different cells")
-
-    # Compare the settled top cells with the flat record at the top
-    report("top_shift_lsb", measure.code_shift(mixed.codes, flat.codes, flat.trigger_cell, SETTLED_POSITION))
-    report("top_shift_all_lsb", measure.code_shift(mixed.codes, flat.codes, flat.trigger_cell, measure.CELLS // 2))
-
-    # Take each cell's instant at the pin through its transfer at three levels
-    held["top"] = flat.held
-    unrolled = {name: measure.unroll(values, flat.trigger_cell) for name, values in held.items()}
-    pin = measure.pin_instants_ns(PLACEMENT_LEVELS, [unrolled["bottom"], unrolled["middle"], unrolled["top"]],
-                                  unrolled["ramp"], (ramp_start, RAMP_START_V), (ramp_stop, RAMP_STOP_V))
-    residuals = measure.grid_residuals_ps(pin)
-    progress("instants at the pin from the grid, oldest first (ps): " + " ".join(f"{r:.1f}" for r in residuals))
-    report("instants_rms_ps", measure.grid_error_ps(pin))
-    report("last_cells_ps", sum(residuals[-3:]) / 3 - sum(residuals[:-3]) / (measure.CELLS - 3))
-    report("gate_rms_ps", measure.grid_error_ps(ordered))
-
-    # Fit the spacing too, which takes out a ramp gain that differs from the flat records' gain
-    spacing, free = measure.line_fit([instant * 1e3 for instant in pin])
-    report("fitted_spacing_ps", spacing)
-    report("fitted_rms_ps", measure.rms_spread(free))
-    report("fitted_last_cells_ps", sum(free[-3:]) / 3 - sum(free[:-3]) / (measure.CELLS - 3))
-    return cpu
-
-
 def bench_early_trigger(env, levels, vctl):
     """A trigger 2 ns after arm: the record converts and reads out, and is flagged."""
     record, cpu = run_record(env, levels, vctl, "early", vin_flat((SPAN_BOTTOM + SPAN_TOP) / 2),
@@ -667,7 +655,7 @@ def bench_early_trigger(env, levels, vctl):
 
 
 BENCHES = {"pulse": bench_pulse, "linearity": bench_linearity, "pedestal": bench_pedestal, "power": bench_power,
-           "placement": bench_placement, "early_trigger": bench_early_trigger}
+           "early_trigger": bench_early_trigger}
 
 
 def main(argv):

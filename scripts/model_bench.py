@@ -23,10 +23,10 @@ COMPARATOR_LEVELS_V = [round(0.05 + 0.5 * k / 15, 4) for k in range(measure.CELL
 # Replay the converted record's conversion in the ramp decks: the logic holds ramp_rst low at
 # time zero and raises it at 0.5 ns, so the ramp starts at vdd and is reset from there. The ramp
 # keeps a memory of that start for about a microsecond and runs 10 to 15 % fast, so the decks
-# must start the same way. conv_en rises 12.5 ns and the count starts 236.5 ns after the trigger.
+# must start the same way. conv_en rises 6.5 ns and the count starts 230.5 ns after the trigger.
 RESET_NS = 0.5
-ENABLE_AFTER_TRIGGER_NS = 12.5
-COUNT_AFTER_TRIGGER_NS = 236.5
+ENABLE_AFTER_TRIGGER_NS = 6.5
+COUNT_AFTER_TRIGGER_NS = 230.5
 RAMP_START_NS = bench.Timing(bench.RECORD_TURNS).trigger + COUNT_AFTER_TRIGGER_NS
 ENABLE_NS = bench.Timing(bench.RECORD_TURNS).trigger + ENABLE_AFTER_TRIGGER_NS
 RAMP_RUN_NS = {"range8": 2000.0, "range10": 5600.0}
@@ -291,7 +291,7 @@ def main():
     vctl, cpu["lock"] = bench.find_lock_voltage(env, levels)
     bench.report("vctl_lock_v", vctl)
 
-    # Run the transistor record, the held records and the block simulations side by side
+    # Run the transistor record, each held record and the block simulations side by side
     def blocks():
         block_env = bench.run_folder(env, "blocks")
         follower, follower_cpu = follower_transfer(block_env)
@@ -302,20 +302,16 @@ def main():
         noise_mv, noise_cpu = stored_noise(block_env)
         return follower, ramps, flips, noise_mv, follower_cpu + ramp_cpu + noise_cpu
 
-    def held():
-        results, used = {}, 0.0
-        for level in HELD_LEVELS_V:
-            cell_levels, instants, level_cpu = held_record(env, levels, vctl, level)
-            results[level] = (cell_levels, instants)
-            used += level_cpu
-        return results, used
-
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2 + len(HELD_LEVELS_V)) as pool:
         record_job = pool.submit(transistor_record, env, levels, vctl)
-        held_job = pool.submit(held)
+        held_jobs = {level: pool.submit(held_record, env, levels, vctl, level) for level in HELD_LEVELS_V}
         block_job = pool.submit(blocks)
         follower, ramps, flips, noise_mv, cpu["blocks"] = block_job.result()
-        held_results, cpu["held"] = held_job.result()
+        held_results, cpu["held"] = {}, 0.0
+        for level, job in held_jobs.items():
+            cell_levels, instants, level_cpu = job.result()
+            held_results[level] = (cell_levels, instants)
+            cpu["held"] += level_cpu
         transistor_codes, _, cpu["record"] = record_job.result()
 
     # Gather the parameters
