@@ -145,7 +145,7 @@ The whole channel was run on a clean clone and against records that its benches 
      - An inverter chain in strobe_control outlasts the newest enable at slow, so the captured word is empty for a third of the trigger phases.
      - serious
      - The capture is timed by three delay_stage cells on vctl, each loaded as a tap is, so it follows the line at every corner.
-     - Row ``trigger_index`` (``trigger_phases``, the five phases that failed, every corner): no wrong index at tt, slow and fast, 701 to 1137 ps of margin on both sides. ``make trigger-sweep`` ran all 25 phases at tt, slow and fast with no wrong index (margins of at least 701 and 991 ps), and the five phases ran at the six crossed corners with none; the full sweep was not run there.
+     - Row ``trigger_index`` (``trigger_phases``, the five phases that failed, every corner): no wrong index at tt, slow and fast, 701 to 1137 ps of margin on both sides. ``make trigger-sweep`` ran all 25 phases at tt, slow and fast with no wrong index (margins of at least 701 and 991 ps), and ``make trigger-sweep-crossed`` ran all 25 at the six crossed corners with none (margins of at least 683 and 973 ps).
    * - T3 capitalised path
      - ngspice lowercases the d_cosim path, and a checkout under capitals runs with no logic.
      - serious
@@ -169,13 +169,13 @@ The whole channel was run on a clean clone and against records that its benches 
    * - T7 lighter bus
      - The last three cells were expected to sample 7 to 20 ps early at the pin.
      - moderate
-     - The input buffer's sink gate carries about 250 pF of NMOS gate, so the bus no longer falls behind the pin on a ramp. Two effects are left and not fixed: a held cell follows later bus moves by 0.7 % through the drawn switch wiring, and the last three cells close with no window opening beside them, so they miss the opening cell's kick on the bus. Opening the window after the close spoiled the gate spacing and was taken out.
-     - Row ``instants_at_pin`` (``placement``, every corner), open: 40.7, 36.5 and 47.5 ps at tt, slow and fast (76, 70 and 83 ps before), 9.5 to 14.9 ps with the spacing fitted.
+     - The input buffer's sink gate carries about 250 pF of NMOS gate, so the bus no longer falls behind the pin on a ramp. What is left is a spacing 1.6 % short of the grid, half of it from the drawn array: a held cell follows later bus moves by 0.7 % through the drawn switch wiring, and the array's schematic gives 11.0 ps at tt. The last three cells close with no window opening beside them, so they miss the opening cell's kick on the bus. Opening the window after the close spoiled the gate spacing, opening it one tap earlier and a follower of twice the width and current did not shorten the spacing error, and all three were taken out.
+     - Row ``instants_at_pin`` (``linearity``, every corner), open: 20.6, 28.8 and 20.7 ps at tt, slow and fast (76, 70 and 83 ps before the gate capacitor, and 40.7, 36.5 and 47.5 ps while the figure mixed two record timings), 8.8 to 17.2 ps with the spacing fitted.
    * - T8 one cell's code depends on the others
      - The top cells of a half-bottom, half-top record read 6 to 13 codes below a flat record at the top.
      - serious
      - The held voltages are right now: a full-span step coupled through the sink's drain overlap into its filtered gate and left the bus 9.2 mV low for 200 ns, and the sink gate's new gate capacitor cuts that to 0.21 to 0.24 mV (``buffer_step``, every corner). The conversion's share is not fixed: a ramp buffer, a 16:1 ratioed comparator pair and a doubled ramp capacitor each cured it on the ramp bench but cost the locked linearity row at slow (3.04, 3.63 and 2.95 LSB against 2.13), so none is used.
-     - Row ``top_cells_shift`` (``placement``, every corner), open: 2, 4 and 3 LSB at tt, slow and fast (8, 12 and 5 before).
+     - Row ``top_cells_shift`` (``linearity``, every corner), open and recorded as out of reach with its three attempts: 3, 5 and 3 LSB at tt, slow and fast (8, 12 and 5 before).
    * - T9 array bench could not fail
      - Measured from the bus node, the bus capacitance divides out.
      - serious

@@ -22,22 +22,22 @@ Every block is simulated from its schematic with junction areas and estimated wi
 
 | Figure | Value | Limit | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Recorded pulse width error | 1.08 ps | at most 25 ps | tt | schematic, extracted array | pulse, tt |
-| INL of a slow ramp after pedestal subtraction | 1.66, 2.13 and 1.39 LSB (fast from `signoff sim` after the readout change) | at most 3 LSB | tt, slow, fast | schematic, extracted array | linearity, each corner |
+| Recorded pulse width error | 1.85 ps | at most 25 ps | tt | schematic, extracted array | pulse, tt |
+| INL of a slow ramp after pedestal subtraction | 1.96, 2.07 and 1.34 LSB | at most 3 LSB | tt, slow, fast | schematic, extracted array | linearity, each corner |
 | Converted cells | 16 | 16 | all | schematic, extracted array | linearity, all corners |
 | Bandwidth, pin to cell | 1684 MHz | at least 800 MHz | slow, 85 C | schematic, extracted array | bandwidth, slow |
-| Pedestal spread, mismatch samples | 1.50 to 1.93 mV in four samples | at most 6 mV | tt | schematic, extracted array | pedestal, tt |
+| Pedestal spread, mismatch samples | 1.41 to 1.92 mV in five samples | at most 6 mV | tt | schematic, extracted array | pedestal, tt |
 | Strobe rms from the 250 ps grid | 2.1 to 10.2 ps | at most 12 ps | all, both temperatures, and 5 samples | schematic, extracted array | dll, all corners |
 | Lock from reset | 13 to 20 cycles where declared | at most 200 cycles | not met at fast, tt -40 C, slow 85 C and in two samples | schematic | dll, all corners |
 | Slope ratio, 8-bit over 10-bit | 3.980 to 3.992 | 3.92 to 4.08 | all | schematic | ramp, all corners |
 | Stored-sample noise (.noise estimate) | 0.167 to 0.182 mV | at most 0.35 mV | all, 85 C | schematic, extracted array | noise, all corners |
-| Average power, one record and one 8-bit conversion | 0.573 mW | at most 3.5 mW | tt | schematic, extracted array | power, tt |
-| Model against transistors, mid-scale 8-bit code | 1, 2 and 1 LSB | at most 2 LSB | tt, slow, fast | model and schematic | model, each corner |
+| Average power, one record and one 8-bit conversion | 0.558 mW | at most 3.5 mW | tt | schematic, extracted array | power, tt |
+| Model against transistors, mid-scale 8-bit code | 1, 1 and 1 LSB | at most 2 LSB | tt, slow, fast | model and schematic | model, each corner |
 | ENOB, 10-bit range, 20 MHz sine (stretch) | 6.75, 8.40 and 4.88 bits | at least 7.5 bits | tt, slow, fast | model | model, each corner |
 | Logic bench | 0 failures in 1732 checks | 0 | | RTL | logic |
-| Logic slack after routing, setup and hold, 5 % derate | 0.140 and 0.274 ns at slow, 0.809 and 0.116 ns at fast | at least 0 | slow and fast Liberty | routed logic | flow |
+| Logic slack after routing, setup and hold, 5 % derate | 0.223 and 0.274 ns at slow, 0.809 and 0.116 ns at fast | at least 0 | slow and fast Liberty | routed logic | flow |
 | Logic route violations | 0 | 0 | | routed logic | flow |
-| Logic power (flow's power report, stated activity) | 2.513 mW, 3.09 mW with the channel | channel sum at most 3.5 mW (goal) | typical Liberty | routed logic | flow |
+| Logic power (flow's power report, stated activity) | 2.539 mW, 3.10 mW with the channel | channel sum at most 3.5 mW (goal) | typical Liberty | routed logic | flow |
 | Drawn array, tracking bandwidth to the farthest cell | 1802 MHz | at least 800 MHz | slow, 85 C | extracted | tracking, slow (`signoff/sca_array.toml`) |
 
 The rows of the project's own, each guarding a repair, are in the datasheet: the trigger index over the phases that once failed, a held cell with the pin at a rail, a trigger 2 ns after arm, and two that are not met, each cell's instant at the pin and the top cells after a step. The channel's record of the 300 ps-rise pulse at typical reads as a designer expects: the line starts from the searched lock voltage, the windows run for four turns, the trigger stops the record, the conversion ends after about 1.1 us, and the 16 codes read back in order from the oldest cell (the plot is made by `scripts/plot_pulse.py` from the pulse run of the sign-off run, with `make datasheet-plots`):
@@ -68,6 +68,7 @@ The project needs these on the machine:
 | `make op-benches` | Runs the operating-point benches (comparator_op, buffer_dc), which carry no row, at every corner with the schematic of the array. |
 | `make trigger-sweep` | Steps the trigger across one tap interval in 10 ps steps at tt, slow and fast. |
 | `make crossed-corners` | Runs each block's shortest bench once at the crossed corners, outside sign-off. |
+| `make trigger-sweep-crossed` | Steps the trigger across one tap interval in 10 ps steps at each crossed corner, outside sign-off, and copies each sweep into doc/. |
 | `make model-records` | Runs full linearity and ENOB against frequency with the model at tt, slow and fast, from each corner's model bench parameters, and writes them into doc/model.md. |
 | `make datasheet-plots` | Draws the datasheet's curves into `doc/` from the run folders of the last `signoff run` of the channel. |
 

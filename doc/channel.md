@@ -13,7 +13,7 @@ The linearity, pedestal, pulse and power benches are command benches (`scripts/c
 | 50 ns | the bench stops its reference clock |
 | trigger + 1.45 us | readout: one slot of cell 1, then the 16 codes, 2 ns a cell |
 
-The logic waits 4 counts after it sees run fall, gates the clock, raises conv_en, waits 112 counts (224 ns) for the comparator tail line to settle, and then starts the ramp and the Gray count on one edge. done rises when all 16 cells have latched, and line_en rises with it, so the line relocks while idle. The held control voltage drifts during a conversion (by 29 mV at fast and 85 C), so after a conversion the logic counts reference cycles from line_en rising, and a record is valid only if 44 had passed when it stopped: 40 for the relock (RELOCK_CYCLES, the plan's lock budget) and four turns for its 16 cells. After reset the line locks from dll_rst, which you time, so the first record after rst_n needs no count.
+The logic waits one count after it sees run fall, gates the clock, raises conv_en, waits 112 counts (224 ns) for the comparator tail line to settle, and then starts the ramp and the Gray count on one edge. done rises when all 16 cells have latched, and line_en rises with it, so the line relocks while idle. The held control voltage drifts during a conversion (by 29 mV at fast and 85 C), so after a conversion the logic counts reference cycles from line_en rising, and a record is valid only if 44 had passed when it stopped: 40 for the relock (RELOCK_CYCLES, the plan's lock budget) and four turns for its 16 cells. After reset the line locks from dll_rst, which you time, so the first record after rst_n needs no count.
 
 The record, line, dll and trigger decks solve with KLU, which took 184 CPU s against 266 s with the default solver for the first 20 ns of a record at tt (the two side by side on one machine); the held voltages of a whole flat record agreed within 0.07 mV and three cells' codes moved by one count. The counter clock reaches only the logic, so the benches give it as an event source (d_source) at 500 MHz. As an analog source its 1300 edges in a conversion would force ten times as many analog time steps. Every other input comes through 50 ohm with 50 ps edges.
 
@@ -27,11 +27,11 @@ d_cosim passes an output edge to ngspice once, in the analog step in which the l
 
 ## Benches
 
-The placement bench makes two converted records and three short ones that stop 5 ns after the trigger and read the held cell voltages, without conversion. A short record at mid-span gives the sampling instants, and then four records run side by side, each in a run folder of its own: a flat record at the top of the span (1.04 V), a record that steps from 0.76 V to 1.04 V between the eighth and ninth samples, a flat record at 0.76 V, and a ramp from 0.76 V at the oldest instant to 1.04 V at the newest. It prints top_shift_lsb, the largest code difference between the two converted records over the cells 850 ps or more after the step, where the follower has settled to 0.1 LSB (positions 11 to 15), and instants_rms_ps, each cell's sampling instant at the pin from the 250 ps grid. A cell's instant is found by passing its held voltage on the ramp back through its own transfer, a quadratic through its held voltages at the three flat levels, to the pin level, and the ramp turns that level into time. It also prints the instants with the spacing fitted (fitted_spacing_ps, fitted_rms_ps, fitted_last_cells_ps), which takes out a ramp gain that differs from the flat records' gain.
+The linearity bench takes a flat record at mid-span (0.90 V), and from its sampling instants four more records run side by side, each in a run folder of its own: a ramp from 0.76 V at the oldest instant to 1.04 V at the newest, started 1 ns early, a flat record at the top of the span (1.04 V), a record that steps from 0.76 V to 1.04 V between the eighth and ninth samples, and a record at 0.76 V that stops 5 ns after the trigger and reads the held cell voltages without conversion. Every record is timed alike up to that read (three lock cycles, four turns). The ramp against the flat record gives the linearity row (inl_lsb). The step record against the flat top gives top_shift_lsb, the largest code difference over the cells 850 ps or more after the step, where the follower has settled to 0.1 LSB (positions 11 to 15). The held voltages of the bottom, middle, top and ramp records give instants_rms_ps, each cell's sampling instant at the pin from the 250 ps grid. A cell's instant is found by passing its held voltage on the ramp back through its own transfer, a quadratic through its held voltages at the three flat levels, to the pin level, and the ramp turns that level into time. The bench also prints the instants with the spacing fitted (fitted_spacing_ps, fitted_rms_ps, fitted_last_cells_ps), which takes out a ramp gain that differs from the flat records' gain.
 
 The early_trigger bench makes one record with the trigger 2 ns after arm. Most cells then still hold the last record, and the bench prints valid (which must be 0), done and the converted cells. A trigger this early leaves some cells unopened, so their closing measures fail, and that bench alone accepts failed measures, reading none of them.
 
-The pulse bench takes a flat record at the span's bottom, then places a 300 ps (10 to 90 %) pulse with a 1.2 ns top so that each half-height point falls 90 ps after a sample (using the flat record's sampling instants and a nominal 70 ps follower delay), and measures the width of the corrected codes at half height on the 250 ps grid. The linearity bench takes a flat record at mid-span and a ramp through 0.76 V at the oldest sampling instant and 1.04 V at the newest, started 1 ns early.
+The pulse bench takes a flat record at the span's bottom, then places a 300 ps (10 to 90 %) pulse with a 1.2 ns top so that each half-height point falls 90 ps after a sample (using the flat record's sampling instants and a nominal 70 ps follower delay), and measures the width of the corrected codes at half height on the 250 ps grid.
 
 ## Design failures
 
@@ -42,4 +42,5 @@ The pulse bench takes a flat record at the span's bottom, then places a 300 ps (
 | One mismatch sample of the pedestal bench found no operating point. | With 1 Tohm on every node the held cells and the strobe did not converge. | 100 Gohm, which moves a held cell by under 0.1 mV over a conversion. |
 | The strobe deck of the dll bench lost its control voltage and the line stalled. | Its operating point fell back to a transient one, which drops .ic; a start without an operating point (uic) leaves the PSP devices' inner charges at zero and pulled vctl down by 0.1 V at once. | 1 Gohm on every node of that 30 ns deck, and the clock gated for its first half nanosecond so the detector starts in reset. |
 | A record at 10 ps steps took 200,000 time points. | ngspice caps the step at the print step. | The record decks print at 1 ns and let the truncation error set the steps. |
-| d_cosim reports a time reversal now and then. | ngspice rejected an analog step after the logic had moved on. | The lines are counted and printed with the figures (cosim_time_reversals); the records so far show none. |
+| d_cosim reports a time reversal now and then. | ngspice rejected an analog step after the logic had moved on. | The lines are counted and printed with the figures (cosim_time_reversals). The flat, top and step records of the linearity bench show one or two each at tt, the ramp record none (linearity, tt, signoff sim), and every record compares the outputs that it reads with the logic's own log. |
+| The instants at the pin lay 40.7 ps rms off the grid at tt (placement bench of the previous sign-off run). | The bottom and middle levels and the ramp came from held records of two turns after two lock cycles, the top level from a four-turn converted record. A cell's held voltage differs by a few mV between the two timings, and on the ramp 1 mV reads as about 16 ps. | Every record behind the figure is timed as a converted record up to the read. The figure fell to 20.6 ps at tt (linearity, tt, signoff sim). |

@@ -36,13 +36,19 @@ Every figure below is from the schematic and was read from the run's first line,
 | buffer_step, ramp_lag_change_ps (4 ns pin ramp) | | -1.3 | 0.4 | -0.7 | 0.0 | -0.3 | 0.1 |
 | trigger_phases, wrong indices of 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | trigger_phases, capture margins after the last transparent enable and before the newest release (ps) | | 683, 1148 | 748, 1099 | 734, 1120 | 743, 1139 | 699, 1126 | 751, 1134 |
+| trigger_sweep, wrong indices of 25 (the whole sweep) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| trigger_sweep, least capture margins after the last transparent enable and before the newest release (ps) | | 683, 1148 | 730, 973 | 720, 1048 | 715, 1043 | 689, 1117 | 742, 1010 |
+| trigger_sweep, newest enable lowest before the capture (V, at phase) | | 0.68 (190 ps) | 0.92 (100 ps) | 0.63 (40 ps) | 1.02 (60 ps) | 0.70 (200 ps) | 0.55 (90 ps) |
 
-No block stopped working at a crossed corner, no row of a block bench was missed there, and the five trigger phases gave no wrong index. Five figures deserve a note:
+The whole trigger sweep (0 to 240 ps in 10 ps steps) ran once at each crossed corner with `make trigger-sweep-crossed`, from the configuration's trigger_sweep bench with the drawn array's extraction, and each sweep is in `doc/trigger_sweep_CORNER.txt`. It ran from the commit before the line was gated one count after the stop, a change of the logic only, which the sweep does not simulate.
+
+No block stopped working at a crossed corner, no row of a block bench was missed there, and neither the five trigger phases nor the whole sweep gave a wrong index. Six figures deserve a note:
 
 - The pump's net charge per cycle at zero phase error reaches -3.3 fC at ss_low_hot and +2.8 fC at ff_high_cold over the control range, as much as at the locked points where the line settles 12 to 34 ps off one period. The dll bench was not run at the crossed corners, but the line would settle as far off there, and the lock row is open for the same cause.
 
 - At ff_high_cold the eight-bit slope is 0.632 V/us, so the stored span covers about 190 counts instead of the 256 aimed at for typical, and the linearity bench's ramp record would span under the 200 codes that it needs for a figure. The linearity bench was not run at the crossed corners. The slope load change of 4 to 6.5 % is the comparators' own load on the ramp, open as in the sign-off corners.
 - The comparator tail keeps only 16 mV of saturation margin at ss_passives_bcs, as it does at the locked slow corner (15 mV). The tail is a current source in weak inversion, so the margin is small but the current holds, and the delay spread there is 0.19 ns.
+- At the phase where the newest cell changes, the newest enable dips for about 10 ps as run falls while its latch closes (see the notes on the strobe). At ff_passives_wcs the dip reaches 0.55 V, under half the 1.32 V supply, and it recovers before the capture and before that cell's window opens, so the index is right. A finer phase step was not run.
 - The follower's gain is 0.83 to 0.85, at or under the lower end of the plan's 0.85 to 0.95 budget, at every crossed corner as at the locked ones. Every cell sees the same gain.
 - With fast devices at 85 C, a held cell at the bottom of the span rises about 6 mV over 8.2 us even with the pin at mid-span, because the clamped bus sits above it and the held switches leak. The ten-bit conversion at fast lasts at most 5.2 us, and the rise is common to every cell at one level, so it shows as a gain and pedestal change. The locked fast corner shows the same (7.2 mV).
 

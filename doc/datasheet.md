@@ -23,7 +23,7 @@ Every figure on this page names the run that made it. "Sign-off run" means one `
 1. Hold dll_rst high for at least 10 ns after power-up, then release it. The line locks from its minimum delay in 13 to 20 reference cycles where a lock figure exists (see Specification rows).
 2. Pull rst_n low and release it while clk_cnt and clk_line are quiet (the logic's reset is not synchronised). The logic raises line_en, and the reference clock passes into the line.
 3. Raise arm. The cells record continuously, each tracking for four taps (1 ns) and holding when tap k+4 rises.
-4. Raise trigger. The record stops on the grid: every cell holds its last sample, and the cell written last is captured as the trigger cell. The logic waits 4 counts, gates the reference clock, raises conv_en, waits 112 counts (224 ns) for the comparator bias to settle, and starts the ramp and the Gray count on one counter edge.
+4. Raise trigger. The record stops on the grid: every cell holds its last sample, and the cell written last is captured as the trigger cell. The logic waits one count, gates the reference clock, raises conv_en, waits 112 counts (224 ns) for the comparator bias to settle, and starts the ramp and the Gray count on one counter edge.
 5. Each comparator's edge latches the Gray count into its cell's register. done rises when all 16 cells have latched or the count ends: 1.1 us at typical for the 8-bit range (power bench, conversion_ns), 1.35 us for the top of the span at fast (linearity bench, the ramp record), over the plan's 1.3 us, and up to 5.2 us at the 10-bit range.
 6. Read the 16 codes: set rd_addr and read rd_code (binary) after at least 4 ns (the routed readout takes up to 2.85 ns at the slow Liberty corner). trig_cell names the newest cell; the oldest sample is the cell after it.
 7. After done, line_en rises and the line relocks. A record is valid only if 44 reference cycles (RELOCK_CYCLES 40 plus four turns) have passed after line_en rose when the trigger comes; the held control voltage drifts during a conversion (up to 29 mV at fast and 85 C), and the line relocks in 3 to 11 cycles (dll, every corner).
@@ -69,7 +69,7 @@ Subtract each cell's code in a flat record at the same range and corner (pedesta
 | code[k] | 12 bits, one a cell | Gray count latched on cell k's comparator edge, read through rd_code as binary |
 | latched[k] | 1 bit a cell | cell k has latched; all 16 end the count |
 | trig_cell | 4 bits | encoded from the captured enable word: the cell whose enable is high while the next one's is low |
-| STOP_CYCLES | 4 | counts between the stop and the clock gate, for the last window to close |
+| STOP_CYCLES | 1 | counts between the stop and the clock gate, for the last window to close |
 | SETTLE_CYCLES | 112 | counts between conv_en and the ramp start |
 | RELOCK_CYCLES | 40 | reference cycles after line_en before a record can be valid, plus four turns |
 
@@ -79,11 +79,11 @@ All from the sign-off run. "Margin" is the distance to the limit at the worst co
 
 | Row | Limit | tt | slow | fast | Margin | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| pulse, recorded width error of the 300 ps-rise pulse | at most 25 ps | 1.08 ps | | | 23.9 ps | schematic, extracted array | pulse |
-| linearity, slow ramp after pedestal subtraction | at most 3 LSB | 1.66 LSB | 2.13 LSB | 1.39 LSB (signoff sim after the readout change) | 0.87 LSB | schematic, extracted array | linearity |
+| pulse, recorded width error of the 300 ps-rise pulse | at most 25 ps | 1.85 ps | | | 23.2 ps | schematic, extracted array | pulse |
+| linearity, slow ramp after pedestal subtraction | at most 3 LSB | 1.96 LSB | 2.07 LSB | 1.34 LSB | 0.93 LSB | schematic, extracted array | linearity |
 | converted cells | 16 | 16 | 16 | 16 | met | schematic, extracted array | linearity |
 | bandwidth, pin to cell | at least 800 MHz | | 2070 MHz at -40 C, 1684 MHz at 85 C | | 884 MHz | schematic, extracted array | bandwidth |
-| pedestal spread, 5 mismatch samples at tt | at most 6 mV | 1.50 to 1.93 mV in samples 1 to 4; no figure in sample 5 | | | 4.07 mV | schematic, extracted array | pedestal |
+| pedestal spread, 5 mismatch samples at tt | at most 6 mV | 1.41 to 1.92 mV | | | 4.08 mV | schematic, extracted array | pedestal |
 | strobe rms from the grid | at most 12 ps | 5.17 ps at -40 C, 2.40 ps at 85 C | 4.14 ps at -40 C, 2.14 ps at 85 C | 10.18 ps at -40 C, 4.70 ps at 85 C | 1.8 ps | schematic, extracted array | dll |
 | strobe rms, 5 mismatch samples at tt | at most 12 ps | 4.61 to 8.43 ps | | | 3.6 ps | schematic, extracted array | dll |
 | lock from reset | at most 200 cycles | 18 at 85 C; none at -40 C (settles 15.5 ps short) | 20 at -40 C; none at 85 C (28.2 ps long) | none (34.4 and 14.2 ps short) | not met | schematic | dll |
@@ -91,22 +91,20 @@ All from the sign-off run. "Margin" is the distance to the limit at the worst co
 | line ripple | at most 5 ps | 0.92 and 0.66 ps | 1.71 and 0.96 ps | 1.14 and 0.55 ps | 3.3 ps | schematic | dll |
 | slope ratio, 8-bit over 10-bit | 3.92 to 4.08 | 3.992 | 3.990 | 3.980 | 0.060 | schematic | ramp |
 | stored-sample noise at 85 C (.noise estimate) | at most 0.35 mV | 0.174 mV | 0.167 mV | 0.182 mV | 0.168 mV | schematic, extracted array | noise |
-| average power, one record of ten turns and one 8-bit conversion | at most 3.5 mW | 0.573 mW | | | 2.93 mW | schematic, extracted array | power |
-| model against transistors, mid-scale 8-bit code, worst cell | at most 2 LSB | 1 LSB | 2 LSB | 1 LSB | 0 LSB | model and schematic | model |
+| average power, one record of ten turns and one 8-bit conversion | at most 3.5 mW | 0.558 mW | | | 2.94 mW | schematic, extracted array | power |
+| model against transistors, mid-scale 8-bit code, worst cell | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and schematic | model |
 | ENOB at the 10-bit range, 20 MHz full-span sine (stretch) | at least 7.5 bits | 6.75 bits | 8.40 bits | 4.88 bits | not met at tt and fast | model | model |
 | logic bench | 0 failures of at least 1000 checks | 0 of 1732 | | | met | RTL | logic |
 | logic reset | 0 unknown outputs | 0 | | | met | RTL | logic |
-| setup slack, slow Liberty corner, 5 % derate | at least 0 | 0.140 ns | | | 0.140 ns | routed | flow |
+| setup slack, slow Liberty corner, 5 % derate | at least 0 | 0.223 ns | | | 0.223 ns | routed | flow |
 | hold slack, slow Liberty corner | at least 0 | 0.274 ns | | | 0.274 ns | routed | flow |
 | setup slack, fast Liberty corner | at least 0 | 0.809 ns | | | 0.809 ns | routed | flow |
 | hold slack, fast Liberty corner | at least 0 | 0.116 ns | | | 0.116 ns | routed | flow |
 | detailed-route violations and unrouted nets | 0 | 0 | | | met | routed | flow |
 
-In the sign-off run two benches stopped without a figure. The linearity bench at fast read its codes 0.5 ns before the top cell of the ramp record had latched, because that conversion takes 1.35 us there; the benches now read 1.45 us after the trigger, and `signoff sim` of the linearity bench at fast then gave 1.39 LSB with 16 cells converted. The pedestal bench of sample 5 stopped because trig_cell at its analog node differed from the logic's own log, a lost d_cosim edge caught as intended; the readout now passes one slot of another address first, so the logic wrapper sends every output again before the first one is read. The figures from CI's run of the committed benches are not copied here.
-
 The lock row is not met. A lock figure needs the settled line delay within 10 ps of one period, and the pump's static offset, which moves with corner and temperature, leaves it 14 to 34 ps off at fast, at tt and -40 C, at slow and 85 C and in two mismatch samples. Six pump designs have been tried (see the notes on the delay-locked line). The strobe rows hold, because the offset only moves the four cells that close on the next period's taps.
 
-The flow bench runs at one corner because the flow times its own slow and fast Liberty corners in one run. The logic draws 2.51 mW at typical (flow bench, with clk_cnt and clk_line running all the time), and the goal `channel_power_with_logic_mw` adds it to the channel's 0.573 mW: 3.09 mW against 3.5 mW (sign-off run). While recording the channel draws 3.93 mW and while converting 0.42 mW at typical (power bench), so a long wait before the trigger moves the average toward the recording figure.
+The flow bench runs at one corner because the flow times its own slow and fast Liberty corners in one run. The logic draws 2.54 mW at typical (flow bench, with clk_cnt and clk_line running all the time), and the goal `channel_power_with_logic_mw` adds it to the channel's 0.558 mW: 3.10 mW against 3.5 mW (sign-off run). While recording the channel draws 3.93 mW and while converting 0.42 mW at typical (power bench), so a long wait before the trigger moves the average toward the recording figure.
 
 ## Rows of the project's own
 
@@ -119,10 +117,10 @@ Each guards a repair found at the review of the first landing. They are not lock
 | hold_vin_extremes, extra change of a held cell with the pin at a rail | at most 0.29 mV | 0.000 mV | 0.000 mV | 0.005 mV | hold_droop |
 | early_trigger_valid, valid after a trigger 2 ns after arm | 0 | 0 | 0 | 0 | early_trigger |
 | early_trigger_converted | 16 cells | 16 | 16 | 16 | early_trigger |
-| instants_at_pin, each cell's instant at the pin from the grid | at most 12 ps | 40.7 ps | 36.5 ps | 47.5 ps | placement |
-| top_cells_shift, settled top cells after a step against a flat record | at most 1 LSB | 2 LSB | 4 LSB | 3 LSB | placement |
+| instants_at_pin, each cell's instant at the pin from the grid | at most 12 ps | 20.6 ps | 28.8 ps | 20.7 ps | linearity |
+| top_cells_shift, settled top cells after a step against a flat record | at most 1 LSB | 3 LSB | 5 LSB | 3 LSB | linearity |
 
-The last two rows are not met. The input buffer's gate capacitor removed the sampling memory behind them (a full-span step left the bus 9.2 mV low for 200 ns; buffer_step now gives 0.21 to 0.24 mV), which took top_cells_shift from 8, 12 and 5 LSB and instants_at_pin from 76, 70 and 83 ps. What is left of top_cells_shift is the conversion's: the comparators' ramp inputs load the ramp differently once they have flipped (ramp bench: the top cell of a half-and-half copy flips 5.0 to 10.7 counts early). A ramp buffer and a ratioed comparator pair cured that on the block benches but cost the linearity row at slow (see the notes on the conversion analog). What is left of instants_at_pin is the held cells' pull by the bus through 1.15 fF of drawn wiring (0.7 % of every later bus move) and the last three cells, which close with no window opening beside them (see the notes on the sampling path and on the strobe). With the spacing fitted, the instants lie within 9.5, 14.9 and 10.4 ps rms of a line (placement, fitted_rms_ps).
+The last two rows are not met. top_cells_shift is the conversion's: the comparators' ramp inputs load the ramp differently once they have flipped (ramp bench: the top cell of a half-and-half copy flips 5.0 to 10.7 counts early). A ramp buffer, a ratioed comparator pair and a doubled ramp capacitor each cured that on the block benches but cost the linearity row at slow, and the configuration records the three attempts (doc/attempts) and keeps the row as out of reach. instants_at_pin improved from 40.7, 36.5 and 47.5 ps once every record behind it was timed alike (see the notes on the channel). The instants now lie 1.6 % short of the grid spacing (fitted spacing 245 to 246 ps), so the oldest cells read late and the newest early. Half of that comes from the drawn array, whose wiring pulls each held cell by 0.7 % of every later bus move through 1.15 fF: with the array's schematic the figure is 11.0 ps at tt (linearity, `signoff sim --schematic`, see the notes on the sampling path). With the spacing fitted, the instants lie within 9.3, 17.2 and 8.8 ps rms of a line (linearity, fitted_rms_ps).
 
 ## Curves
 
@@ -178,7 +176,7 @@ From the sign-off run unless named.
 | settled line delay from one period | -15.5 ps at -40 C, 3.0 ps at 85 C | 1.6 ps at -40 C, 28.2 ps at 85 C | -34.4 ps at -40 C, -14.2 ps at 85 C | dll |
 | settled line delay, 5 mismatch samples | -14.7 to 8.1 ps | | | dll |
 | boosted switch gate (7 um switch) | 1.41 V at -40 C, 1.41 V at 85 C | 1.31 V | 1.48 to 1.50 V | dll |
-| conversion time, flat record at mid-span | 1103 ns | | | power |
+| conversion time, flat record at mid-span | 1095 ns | | | power |
 | held control voltage at fast, 85 C: currents into vctl | | | up source 13.6 nA, down source -2.9 nA, starving gates -3.4 nA, reset stack 0.13 nA | pump_hold (signoff sim, fast) |
 
 ## CPU time
@@ -187,17 +185,16 @@ One ngspice thread a run, as the benches report it (cpu_s) in the sign-off run, 
 
 | Bench | CPU |
 |---|---|
-| pulse (lock search and two records) | 598 s |
-| linearity (lock search and two records) | 653 s at tt, 572 s at slow, 663 s at fast (signoff sim) |
-| pedestal (lock search and one record, each sample) | 347 to 353 s |
-| power (lock search and one ten-turn record) | 458 s |
-| placement (lock search, two records and three short records, four of them side by side) | 899 s at tt, 804 s at slow, 931 s at fast |
-| early_trigger (lock search and one record) | 200 to 227 s |
-| trigger_phases (lock search and five phase runs, side by side) | 518 to 626 s |
-| model (lock search, block runs, two held records and one record) | 861 s at tt, 763 s at slow, 877 s at fast |
-| dll (lock from reset, strobe at lock, gated hold and restart) | 353 to 415 s at the corners, 244 to 259 s a mismatch sample |
-| flow (OpenROAD flow and three OpenSTA sessions) | about 450 s on two threads |
+| pulse (lock search and two records) | 558 s |
+| linearity (lock search, four converted records and one held record, four of them side by side) | 1300 s at tt, 1120 s at slow, 1350 s at fast |
+| pedestal (lock search and one record, each sample) | 297 to 306 s |
+| power (lock search and one ten-turn record) | 460 s |
+| early_trigger (lock search and one record) | 212 to 224 s |
+| trigger_phases (lock search and five phase runs, side by side) | 503 to 615 s |
+| model (lock search, block runs, two held records and one record, side by side) | 788 s at tt, 694 s at slow, 826 s at fast |
+| dll (lock from reset, strobe at lock, gated hold and restart) | 375 to 427 s at the corners, 254 to 273 s a mismatch sample |
+| flow (OpenROAD flow and three OpenSTA sessions) | 678 s, 770 s of wall time |
 | bandwidth, noise, ramp, hold_droop | under a CPU minute to about two each |
 | logic | 3 s |
 
-The spec check of the sign-off run took 2136 s (36 minutes) on 8 cores. Its faults, which rerun the model bench at three corners with the range pin inverted, were stopped before they ended, so that run gives no total; CI aims at 45 minutes, and what it takes is in the pending list.
+The spec check of the sign-off run took 2048 s (34 minutes) on 8 cores and its faults 594 s, of which the model bench at three corners with the range pin inverted takes nearly all. In that run the fault ran the bench at tt and slow side by side and at fast once slow had ended (the run folders' times). The whole run took 48 minutes. What CI takes is in the pending list.

@@ -39,7 +39,7 @@ The model reads one JSON file. Every key name carries its unit, and a missing ke
 | counter.period_ns, counter.bits | 2 ns, 12 bits | fixed |
 | grid_ps | 250 ps | fixed |
 
-The ramp runs replay the converted record's timing: the logic holds ramp_rst low at time zero, so the ramp starts at vdd and is reset from 0.5 ns, conv_en rises 12.5 ns after the trigger and the count starts 236.5 ns after it. The ramp keeps a memory of that start for about a microsecond and runs 10 to 15 % faster than a ramp that has sat in reset (0.22 V against 0.19 V, 375 ns after the count start at tt), so a ramp run that starts from reset disagrees with the channel record by about 40 codes at mid-scale. The model bench fails if the record's logic starts the conversion at any other time.
+The ramp runs replay the converted record's timing: the logic holds ramp_rst low at time zero, so the ramp starts at vdd and is reset from 0.5 ns, conv_en rises 6.5 ns after the trigger and the count starts 230.5 ns after it. The ramp keeps a memory of that start for about a microsecond and runs 10 to 15 % faster than a ramp that has sat in reset (0.22 V against 0.19 V, 375 ns after the count start at tt), so a ramp run that starts from reset disagrees with the channel record by about 40 codes at mid-scale. The model bench fails if the record's logic starts the conversion at any other time.
 
 ## Using the model from Python
 
@@ -91,7 +91,7 @@ The planted fault `tests/faults/range_pin_inverted.patch`, applied to a copy of 
 ## Limits
 
 - The bench takes 760 to 1000 CPU seconds a corner, above the 600 s that was aimed at. The two held records cost 200 to 280 s each, because they record four turns and run on to 5 ns before the ramp would start. Held records of two turns cost as much and left the cells 7 mV lower (six codes at mid-span at tt), so four turns are kept.
-- The strobe error is each switch gate's closing instant against the grid. The follower's lag and the bus memory after a step (placement bench, instants at the pin) are not in the model, and neither is the follower's bandwidth, so ENOB above about 100 MHz is optimistic.
+- The strobe error is each switch gate's closing instant against the grid. The follower's lag and the bus memory after a step (linearity bench, instants at the pin) are not in the model, and neither is the follower's bandwidth, so ENOB above about 100 MHz is optimistic.
 - The follower transfer is DC. The held levels carry the dynamic part only at the two pin levels, through each cell's gain and pedestal.
 - The offset and delay are those of unmatched comparators, and the noise is the stored sample's alone, without the comparators' or the ramp's. No mismatch sample was run.
 - The ramp table is the first conversion after the record's start, which starts the ramp at vdd. A conversion after a long reset runs 10 to 15 % slower over its first microsecond, and you need a ramp table taken that way to model it.

@@ -106,8 +106,9 @@ The error stays within 0.01 mV from 1 to 4 ns after the step. It falls back over
 - One operating point still falls back to a transient operating point in the bandwidth and noise benches at slow, 85 C, and in buffer_dc at tt. The figures agree with those of the earlier runs whose operating point converged directly.
 - Pedestal and channel charge, slewing on a 300 ps edge, hold droop while converting and mismatch were not simulated here.
 - The gate capacitor is about 25000 um² of gate, several times the drawn array, and it is not drawn. At power-up the sink gate settles over about 100 us.
-- A held cell follows the bus by 0.7 % of every move after its close. The extraction of the drawn array carries 1.15 fF from the bus to each cell node (the switch's source and drain wiring side by side), and a held cell rose 2.1 mV when the bus moved 0.30 V (the extracted array alone, cells held, tt; the schematic array gives under 1 uV). On a ramp across the record the oldest cell therefore reads about 1.6 mV high, a gain change that the fitted line of the linearity row removes but that the placement bench reads as instants that drift over the record, by about 26 ps as estimated from that ratio and the ramp. A switch with less side-by-side wiring or a series switch with a grounded middle would cut it; neither is drawn yet.
+- A held cell follows the bus by 0.7 % of every move after its close. The extraction of the drawn array carries 1.15 fF from the bus to each cell node (the switch's source and drain wiring side by side), and a held cell rose 2.1 mV when the bus moved 0.30 V (the extracted array alone, cells held, tt; the schematic array gives under 1 uV). On a ramp across the record the oldest cell therefore reads about 1.6 mV high, a gain change that the fitted line of the linearity row removes but that the instants figure of the linearity bench reads as instants that drift over the record, by about 26 ps as estimated from that ratio and the ramp. A switch with less side-by-side wiring or a series switch with a grounded middle would cut it; neither is drawn yet.
 - The last three cells of a record close with no window opening beside them, and they hold about 2 mV more than the others on a ramp (see the notes on the strobe).
+- The cells' sampling instants at the pin lie 20.6 ps rms off the 250 ps grid at tt, and 9.3 ps with the spacing fitted (linearity, tt, sign-off run). The fitted spacing is 246 ps, 1.6 % short, so the oldest cells read late and the newest early. Half of it comes from the drawn array: with the array's schematic the same bench gives 11.0 ps, a spacing of 248.1 ps and inl_lsb of 0.88 LSB against 1.96 (linearity, tt, `signoff sim --schematic`), which fits the bus pull above. The rest was not traced. A 14 um switch (schematic array) gave 15.2 ps and a spacing of 247.1 ps, so the switch's on-resistance is not the cause. A follower of twice the width and current (480 um and 4 mA, sink and switches scaled with it, extracted array) left the spacing at 245.3 ps and the figure at 22.0 ps, took out the last cells' step (fitted rms 4.8 ps) and moved inl_lsb from 1.66 to 2.16 LSB (linearity, tt), so it is not used. A switch layout with less bus wiring beside the cell node, or a shield between them, has not been drawn.
 
 ## Design failures met
 

@@ -53,7 +53,7 @@ These come from a scratch bench of one strobe_gate driving a 4 um switch; the dl
 | slow | 0 of 25 | 701 ps | 1134 ps | 0.64 V (at 190 ps) | make trigger-sweep, slow |
 | fast | 0 of 25 | 734 ps | 991 ps | 0.64 V (at 90 ps) | make trigger-sweep, fast |
 
-At the one phase of each corner where the newest cell changes, run falls while that cell's enable latch is closing, and its output dips to about vdd/2 for about 10 ps before it recovers; at the next phase the dip is already shallower (0.92 V at 50 ps at tt). The latch resolves long before the capture 0.7 ns later and before its window opens, so the index and the written cells agree, but a phase step finer than 10 ps was not run. The five CI phases were also run at the six crossed corners (see the notes on crossed corners), with no wrong index; the full sweep was not run there.
+At the one phase of each corner where the newest cell changes, run falls while that cell's enable latch is closing, and its output dips to about vdd/2 for about 10 ps before it recovers; at the next phase the dip is already shallower (0.92 V at 50 ps at tt). The latch resolves long before the capture 0.7 ns later and before its window opens, so the index and the written cells agree, but a phase step finer than 10 ps was not run. The whole sweep was also run at the six crossed corners with `make trigger-sweep-crossed` (see the notes on crossed corners), with no wrong index, capture margins of at least 683 ps and 973 ps, and the newest enable's dip at its lowest, 0.55 V, at ff_passives_wcs.
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -62,4 +62,4 @@ At the one phase of each corner where the newest cell changes, run falls while t
 | The enable latched on the cell's own tap could let a short pulse through the window when run fell just before tap k. | The latch output needs a latch delay to fall, while tap k reaches the window gate at once. | The enable is latched on tap k-2 (second review S4). |
 | The trigger index was captured from the taps, so the capture and the enable decided the same race apart. | Two latches with opposite roles see one edge. | The enable word itself is captured (second review S2). |
 | At slow, for half the trigger phases, the captured enable word was all zeros. | The capture delay of five long-L inverters grew at slow until the newest enable had been released before the capture latches closed. An unlocked chain races a locked grid. | The capture is timed by three delay_stage cells on vctl, about 0.9 ns at every corner. |
-| The last three cells of a ramp record held about 2 mV more than the others against the bus at their closing instant (four linearity runs at slow, with the present or the earlier input buffer and comparator; the earlier buffer with the earlier comparator was not rerun), and at tt they sampled 16 ps later than the trend at the pin (placement, tt). | The window of cell k+4 opens on the edge of tap k+4 that closes cell k, one inverter sooner than the close, so every closing cell but the last three sees the opening cell's gate kick and charge sharing on the bus (a bump of about 5 mV before the close and a dip of about 6 mV after it, linearity at slow). | Two inverters on the opening tap, so the window opens after the close, were tried: the switch-gate instants of a held record then lost their even spacing (a 24 ps step, gate rms 10.3 ps against 4.2 ps, placement at tt), so the change was taken out. Not fixed. |
+| The last three cells of a ramp record held about 2 mV more than the others against the bus at their closing instant (four linearity runs at slow, with the present or the earlier input buffer and comparator; the earlier buffer with the earlier comparator was not rerun), and at tt they sampled 16 ps later than the trend at the pin (placement, tt). | The window of cell k+4 opens on the edge of tap k+4 that closes cell k, one inverter sooner than the close, so every closing cell but the last three sees the opening cell's gate kick and charge sharing on the bus (a bump of about 5 mV before the close and a dip of about 6 mV after it, linearity at slow). | Two inverters on the opening tap, so the window opens after the close, were tried: the switch-gate instants of a held record then lost their even spacing (a 24 ps step, gate rms 10.3 ps against 4.2 ps, placement at tt), so the change was taken out. A window opened one tap earlier (on tap k-1), so that the opening cell shares its charge 250 ps before its neighbour closes, moved the step to the last four cells, gave 18.7 ps at the pin against 20.6 ps and raised inl_lsb from 1.66 to 1.97 LSB (linearity, tt), so it was taken out too. Not fixed. |
