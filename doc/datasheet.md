@@ -197,4 +197,4 @@ One ngspice thread a run, as the benches report it (cpu_s) in the sign-off run, 
 | bandwidth, noise, ramp, hold_droop | under a CPU minute to about two each |
 | logic | 3 s |
 
-The spec check of the sign-off run took 2048 s (34 minutes) on 8 cores and its faults 594 s, of which the model bench at three corners with the range pin inverted takes nearly all. In that run the fault ran the bench at tt and slow side by side and at fast once slow had ended (the run folders' times). The whole run took 48 minutes. What CI takes is in the pending list.
+The spec check of the sign-off run took 2048 s (34 minutes) on 8 cores and its faults 594 s, of which the model bench at three corners with the range pin inverted takes nearly all. In that run the fault ran the bench at tt and slow side by side and at fast once slow had ended (the run folders' times). The whole run took 48 minutes. CI on a clean clone of commit 047e77e took 48.7 minutes, with the spec check at 2289 s and the faults at 562 s, and gave the same figures. It aims at 45 minutes, so the item stands in the pending list.
