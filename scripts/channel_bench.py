@@ -310,9 +310,9 @@ def count_clock_file(folder, stop_ns):
 class Timing:
     """Instants of one record, in ns. A record that is not converted ends once the cells have been read."""
 
-    def __init__(self, turns, trigger_after_arm_ns=None, convert=True, lock_cycles=LOCK_CYCLES):
+    def __init__(self, turns, trigger_after_arm_ns=None, convert=True):
         self.convert = convert
-        self.arm = 2.0 + lock_cycles * PERIOD_NS
+        self.arm = 2.0 + LOCK_CYCLES * PERIOD_NS
         self.trigger = self.arm + (turns * PERIOD_NS if trigger_after_arm_ns is None else trigger_after_arm_ns)
         self.held = self.trigger + HELD_READ_NS
         self.read = self.trigger + CONVERSION_NS
@@ -459,9 +459,7 @@ def held_voltages(figures):
 def run_held(env, levels, vctl, name, vin_points):
     """A record that is stopped and read at the cells, without conversion: held voltages and gate instants.
 
-    It is timed as a converted record up to the read. Held records of two turns from two lock
-    cycles once stood in for the middle and bottom levels and put the cells' transfer a few mV off
-    that of the four-turn records beside them (design failures in the notes on the channel)."""
+    It is timed as a converted record up to the read, so its cells sit beside the converted records' cells."""
     figures, cpu = run_ngspice(env, name, record_deck(env, levels, vctl, vin_points, Timing(RECORD_TURNS, convert=False)))
     missing = [f"s{k}" for k in range(measure.CELLS) if f"s{k}" not in figures]
     if missing:
