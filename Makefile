@@ -5,7 +5,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/presto_strobe.toml
 VVP := build/rtl/conversion_control_cosim.vvp
 
-.PHONY: all rtl layout pulse test pytest signoff logic-bench flow op-benches trigger-sweep trigger-sweep-crossed crossed-corners model-records datasheet-plots clean
+.PHONY: all rtl layout pulse test pytest signoff logic-bench flow op-benches trigger-sweep trigger-sweep-crossed crossed-corners \
+	dll-crossed channel-from-reset dll-strobe-load arbiter-samples strobe-samples model-records datasheet-plots clean
 
 all: pulse
 
@@ -88,6 +89,40 @@ crossed-corners: rtl layout
 	    head -n 1 build/crossed/$$bench.$$corner.txt; \
 	  done; \
 	done
+
+# The line's bench and its two block benches at each crossed corner
+dll-crossed: rtl layout
+	mkdir -p build/crossed
+	for corner in $(CROSSED_CORNERS); do \
+	  for bench in arbiter trim dll; do \
+	    signoff sim bench/sweep/crossed_corners.toml $$bench --corner $$corner --out build/crossed/$$bench.$$corner \
+	      > build/crossed/$$bench.$$corner.txt 2>&1; \
+	    head -n 1 build/crossed/$$bench.$$corner.txt; \
+	  done; \
+	done
+
+# The whole channel from dll_rst, with no initial condition on the line, at each corner
+channel-from-reset: rtl layout
+	mkdir -p build/from_reset
+	for corner in tt slow fast; do \
+	  signoff sim bench/sweep/channel_from_reset.toml channel_from_reset --corner $$corner \
+	    --out build/from_reset/$$corner > build/from_reset/$$corner.txt 2>&1; \
+	  head -n 1 build/from_reset/$$corner.txt; \
+	done
+
+# The line's search with the strobe gates and cells on its taps, where the estimated loads once disagreed most
+dll-strobe-load: rtl layout
+	mkdir -p build/strobe_load
+	signoff sim bench/sweep/dll_strobe_load.toml dll_strobe_load --corner slow --at temp=85 --out build/strobe_load/slow_85
+	signoff sim bench/sweep/dll_strobe_load.toml dll_strobe_load --corner fast --at temp=-40 --out build/strobe_load/fast_-40
+
+# The arbiter's null in 30 mismatch samples, and the strobe in 5, at the worst ends
+arbiter-samples: rtl layout
+	signoff sim $(CONFIG) arbiter --corner fast --at temp=-40 --samples 30 --out build/samples/arbiter_fast_-40
+	signoff sim $(CONFIG) arbiter --corner slow --at temp=85 --samples 30 --out build/samples/arbiter_slow_85
+
+strobe-samples: rtl layout
+	signoff sim $(CONFIG) dll --corner fast --at temp=-40 --samples 5 --out build/samples/dll_fast_-40
 
 # Run the records too long for CI with the model, from each corner's model bench run
 # signoff clears the bench's run folders, so each corner's parameters are kept in build/model.

@@ -24,12 +24,20 @@ XCfb fb 0 cparasitic c=25f
 * hold detector in reset before 2 ns and from 23.5 ns
 Vhold hold 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 23.5n 0 23.55n {vdd})
 Vreset rst 0 0
-Xdetector ref fb hold up upb dn dnb vdd 0 phase_detector
+
+* trim at mid-code
+Vtrim0 trim0 0 0
+Vtrim1 trim1 0 0
+Vtrim2 trim2 0 0
+Vtrim3 trim3 0 0
+Vtrim4 trim4 0 0
+Vtrim5 trim5 0 {vdd}
+Xdetector ref fb hold trim0 trim1 trim2 trim3 trim4 trim5 up upb dn dnb vdd 0 phase_detector
 XCup up 0 cparasitic c=5f
 XCupb upb 0 cparasitic c=5f
 XCdn dn 0 cparasitic c=5f
 XCdnb dnb 0 cparasitic c=5f
-Xpump up upb dn dnb rst vctl vdd 0 charge_pump
+Xpump up upb dn dnb rst hold vctl vdd 0 charge_pump
 XCwire vctl 0 cparasitic c=40f  ; control line as in the line
 
 * load vctl with the line, its input low

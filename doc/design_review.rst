@@ -186,3 +186,78 @@ The whole channel was run on a clean clone and against records that its benches 
      - serious
      - The benches run the logic in a wrapper that logs every value it drives and sends the readout again after every address change; every record compares each output that it reads with that log.
      - Every channel bench fails on a difference; ``tests/test_cosim.py`` compares some 2,000 output bits of multi-bit changes.
+
+Review of the third landing and of the changed plan
+---------------------------------------------------
+
+The channel was run on a clean clone and against records that its benches do not make, and its netlists, decks and measurement code were read; the plan as changed after it was then reviewed by hand. The cases that concern the timebase, the reports and the logic are covered here. V7 to V12, V15, V16 and W5 (the model's span, the opening kick, the ramp buffer, the ramp's memory and the noise bench's operating point) have no cover yet; of them, ``instants_at_pin``, ``top_cells_shift`` and the stretch ENOB stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - V1 settled offset has two causes
+     - At fast and -40 C tap0 rose in 32 ps from an unstarved buffer and tap16 in 91 ps from a starved stage, about 18 ps of detector bias, and the pump's tail charges added about 18 ps more.
+     - serious
+     - Stage 0, a delay_stage on vctl, forms tap0; a 6-bit trim on the detector's reference input and the line arbiter put the settled point on the grid, searched by the logic. tap_buffer cells give both compared taps the load of every other tap.
+     - Rows ``settle_error`` and ``settle_error_mismatch`` (``dll``, within 5 ps at every corner, both temperature ends and five samples), the locked ``lock`` row, rows ``arbiter_null``, ``arbiter_null_mismatch``, ``trim_low``, ``trim_high``, ``trim_monotonic`` and ``trim_step``.
+   * - V2 strobe at fast and -40 C carried by the offset
+     - 0.29 times 34.4 ps gave 9.9 of the 10.18 ps strobe rms; mismatch samples ran at tt only.
+     - serious
+     - The settled error is now a few picoseconds.
+     - ``make strobe-samples`` (five samples of the dll bench at fast and -40 C), recorded in the notes on the delay-locked line.
+   * - V3 lock and strobe runs disagree at slow and 85 C
+     - The lock run settled 28.2 ps long while the strobe run implied 2 ps.
+     - moderate
+     - The strobe run starts from the searched code and prints its own settled error.
+     - ``dll`` prints ``strobe_settle_error_ps``; ``make dll-strobe-load`` runs the search with the strobe gates and cells on the taps at slow and 85 C and fast and -40 C.
+   * - V4 no bench from the channel's own lock
+     - Every record started from a voltage bisected on the line alone.
+     - moderate
+     - The dll bench's search run locks through the RTL from dll_rst; ``make channel-from-reset`` runs the whole channel from dll_rst with no initial condition on the line.
+     - ``dll`` prints ``lock_cycles``, ``locked_cycles`` and ``trim_code``; the make target is recorded in the notes on the delay-locked line.
+   * - V5 unconverged lock search
+     - find_lock_voltage returned its last voltage after ten steps without a word.
+     - serious
+     - The search raises an error when it ends outside its 2 ps tolerance, and the trim bisection fails when the charge keeps one sign over the whole code range.
+     - ``tests/test_lock_search.py``: a line whose delay jumps over one period, a period outside the line's range, and charges of one sign at either end.
+   * - V6 relock judged against the loop's own value
+     - A restart that settled 28 ps off counted as relocked.
+     - moderate
+     - Both sources are parked during a hold (vbp at vdd, the replica cut), and the wait before valid counts from the restart at done.
+     - ``dll`` prints ``grid_relock_cycles`` (within 10 ps of one period) beside ``relock_cycles``; ``tests/test_dll_measure.py`` checks both counts on a known restart and no grid count on a line that settles 12 ps off.
+   * - V13 pending rows not true as written
+     - hold_budget claimed out of reach on one attempt, ci_time was judged against 45 minutes, the lock row left out a sample, and the 1.35 us conversion at fast was not listed.
+     - moderate
+     - The pending list was rewritten from the runs named in it.
+     - ``signoff/pending``.
+   * - V14 the logic's crossings
+     - The end-of-count test read the comparator-clocked latched bits unsynchronised, and arm was taken unsynchronised.
+     - serious
+     - A two-flop synchroniser on clk_cnt for the latched bits and for arm; the run latch takes arm only while arm_ready is high.
+     - Logic bench (arm before lock, during the stop and during a conversion, dll_rst during a conversion, rst_n during the search); flow slacks.
+   * - W1 CPU budgets
+     - A single 130-cycle dll run with search, strobe and hold cost 820 to 920 CPU s, and settling at all 64 codes about 500 cycles a corner.
+     - moderate
+     - The dll bench is three runs (search from dll_rst, strobe and hold from the searched state); the trim bench measures the reference path alone; benches find the code open loop.
+     - CPU time of each bench in the datasheet; ``ci_time`` in ``signoff/pending``.
+   * - W2 hold until arm
+     - The plan's text said that arm restarts the clock.
+     - minor
+     - done restarts the line; the wait before valid counts from that restart.
+     - Logic bench: valid exactly at the relock boundary after a conversion.
+   * - W3 search waits too short
+     - After 8 cycles at 20 % correction, 17 % of a 24 ps step remains.
+     - serious
+     - Each bit waits until the previous step is corrected to within 0.5 ps at 20 % a cycle, plus one cycle for the flop on late.
+     - Logic bench: searches at 11 offsets from -41 to +40 ps at 20 % and 50 % correction end within one code of the ideal.
+   * - W4 gated clock stops the search
+     - A dll_rst while the clock is gated never starts the search, and an arm before locked freezes the code.
+     - serious
+     - dll_rst and rst_n clear run at transistor level and force line_en high in the logic; arm_ready is low until locked.
+     - Logic bench cases above; the dll bench's search run starts from dll_rst.

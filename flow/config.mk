@@ -31,6 +31,11 @@ export LAYER_PARASITICS_FILE = $(FLOW_DIR)parasitics.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# Build the trees from small buffers
+# Left to itself, CTS drives each cluster of eight sinks with a sg13g2_buf_16, whose own internal
+# power was a third of the logic's.
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
+
 # Put tracks on the cells' grid
 export MAKE_TRACKS = $(FLOW_DIR)tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl

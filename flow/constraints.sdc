@@ -25,19 +25,33 @@ set_load 0.01 [all_outputs]
 
 # Time run from the line clock
 # run comes from the run latch in strobe_control, in the reference clock's domain that clk_line gates.
+# arm and trigger set and clear it at any instant, so the logic reads it through synchronisers.
 set_input_delay -max [expr {0.2 * $line_period}] -clock clk_line [get_ports run]
 set_input_delay -min 0.0 -clock clk_line [get_ports run]
 
+# Time the arbiter's decision from the line clock
+# late changes near the middle of a line cycle and stands at every rising edge.
+set_input_delay -max [expr {0.6 * $line_period}] -clock clk_line [get_ports late]
+set_input_delay -min [expr {0.4 * $line_period}] -clock clk_line [get_ports late]
+
 # Time the sequencer outputs from the counter clock
-set sequencer_outputs [get_ports {line_en conv_en ramp_rst valid done}]
+set sequencer_outputs [get_ports {line_en conv_en ramp_rst arm_ready valid done}]
 set_output_delay -max [expr {0.2 * $count_period}] -clock clk_cnt $sequencer_outputs
 set_output_delay -min 0.0 -clock clk_cnt $sequencer_outputs
 
-# Bound the asynchronous resets to one count
-# rst_n and arm come from pins with no clock. Their release is timed by the user, so only the delay
-# through the reset nets is bounded, and no removal check is made against a clock.
-set_max_delay $count_period -from [get_ports {rst_n arm}]
-set_false_path -hold -from [get_ports {rst_n arm}]
+# Time the search outputs from the line clock
+set search_outputs [get_ports {locked trim[*]}]
+set_output_delay -max [expr {0.2 * $line_period}] -clock clk_line $search_outputs
+set_output_delay -min 0.0 -clock clk_line $search_outputs
+
+# Bound the asynchronous pins to one count
+# rst_n and dll_rst assert the reset synchronisers of both clocks, and arm enters a two-flop
+# synchroniser. These pins have no clock, so only the delay through their nets is bounded, and no
+# removal or hold check is made against a clock. arm reaches a data pin, which OpenSTA counts as
+# unconstrained without an input delay, so it gets one of zero on the counter clock.
+set_input_delay 0.0 -clock clk_cnt [get_ports arm]
+set_max_delay $count_period -from [get_ports {rst_n dll_rst arm}]
+set_false_path -hold -from [get_ports {rst_n dll_rst arm}]
 
 # Bound the readout to one reference cycle per address
 # The codes are steady after done and the captured tap word after the stop, so these paths are
@@ -53,14 +67,14 @@ set_max_delay $readout_slot -from [get_ports {captured[*]}] -to [get_ports {trig
 set_max_delay $count_period -ignore_clock_latency -from [get_clocks clk_cnt] -to $comparator_clocks
 set_false_path -hold -from [get_clocks clk_cnt] -to $comparator_clocks
 
-# Bound the capture flags into the sequencer to one count
-# The end-of-count test reads latched without a synchroniser, so it must settle within one count.
+# Bound the capture flags into their synchroniser to one count
 set_max_delay $count_period -ignore_clock_latency -from $comparator_clocks -to [get_clocks clk_cnt]
 set_false_path -hold -from $comparator_clocks -to [get_clocks clk_cnt]
 
 # Bound the crossings between the counter and line clocks to one count
-# relocked passes a two-flop synchroniser, turns_full is steady once run has fallen, and line_en
-# releases line_cycles as it opens the line's clock gate, so no edge of the other clock is met.
+# locked and arm_ready pass two-flop synchronisers. valid reads turns_full and record_relocked while
+# the line's clock is gated, and ramp_rst moves the reset of line_cycles only while it is gated, so no
+# edge of the other clock is met.
 set_max_delay $count_period -ignore_clock_latency -from [get_clocks clk_line] -to [get_clocks clk_cnt]
 set_max_delay $count_period -ignore_clock_latency -from [get_clocks clk_cnt] -to [get_clocks clk_line]
 set_false_path -hold -from [get_clocks clk_line] -to [get_clocks clk_cnt]

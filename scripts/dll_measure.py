@@ -78,7 +78,8 @@ def read_pair(path):
 
 
 def relock(time, reference, feedback, restart_time, window=RELOCK_WINDOW):
-    """Cycles after a restart until the line delay stays within the window of its settled value.
+    """Cycles after a restart until the line delay stays within the window of its settled value, and
+    until it stays within the lock window of one period (None when it settles outside that window).
 
     The line holds no edge while the clock is gated, so the n-th feedback edge after the restart
     belongs to the n-th reference edge after it, however far off the line restarts."""
@@ -105,11 +106,37 @@ def relock(time, reference, feedback, restart_time, window=RELOCK_WINDOW):
     cycles = 1 if len(outside) == 0 else int(outside[-1]) + 2
     if cycles > count - RELOCK_SETTLED_CYCLES:
         raise MeasureError("line delay still moving at the end of the restart run")
+    # Count again against the grid: cycles until the delay stays within the lock window of one period
+    grid_cycles = None
+    if abs(settled - period) <= SETTLE_LIMIT:
+        outside = np.nonzero(np.abs(delays - period) > SETTLE_LIMIT)[0]
+        grid_cycles = 1 if len(outside) == 0 else int(outside[-1]) + 2
     return {
         "relock_cycles": cycles,
+        "grid_relock_cycles": grid_cycles,
         "first_error_ps": (delays[0] - period) * 1e12,
         "restart_settle_error_ps": (settled - period) * 1e12,
     }
+
+
+def paired_delays(time, reference, feedback):
+    """Line delay of each cycle of a run that starts with an empty line: the n-th feedback edge
+    belongs to the n-th reference edge."""
+    high = max(np.max(reference), np.max(feedback))
+    low = min(np.min(reference), np.min(feedback))
+    if high - low < 0.5:
+        raise MeasureError("taps do not toggle")
+    level = (high + low) / 2
+    ref = rising_crossings(time, reference, level)
+    fb = rising_crossings(time, feedback, level)
+    if len(fb) < 2:
+        raise MeasureError("too few feedback edges")
+    if len(fb) > len(ref):
+        raise MeasureError("more feedback than reference edges")
+    delays = fb - ref[:len(fb)]
+    if np.any(delays <= 0):
+        raise MeasureError("feedback edge ahead of its reference edge")
+    return delays
 
 
 def rising_crossings(time, signal, level):

@@ -237,8 +237,8 @@ def grid_error_ps(instants_ns, spacing_ps=GRID_PS):
     return rms_spread(grid_residuals_ps(instants_ns, spacing_ps))
 
 
-LOGIC_FIELDS = (("line_en", 1), ("conv_en", 1), ("ramp_rst", 1), ("rd_code", 12),
-                ("trig_cell", 4), ("valid", 1), ("done", 1))
+LOGIC_FIELDS = (("line_en", 1), ("conv_en", 1), ("ramp_rst", 1), ("arm_ready", 1), ("locked", 1), ("trim", 6),
+                ("rd_code", 12), ("trig_cell", 4), ("valid", 1), ("done", 1))
 
 
 def read_logic_log(path):
@@ -265,6 +265,8 @@ def read_logic_log(path):
 
 def logic_value(log, name, time):
     """The value that the logic drove on an output at a time, from its own log."""
+    if name not in dict(LOGIC_FIELDS):
+        raise MeasureError(f"the logic drives no output named {name}")
     held = None
     for entry_time, values in log:
         if entry_time > time:

@@ -1,6 +1,5 @@
 """Model bench."""
 
-import json
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,14 +8,17 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-import channel_bench as bench  # noqa: E402
 import measure  # noqa: E402
+import record  # noqa: E402
+import stimuli  # noqa: E402
+from lock_search import find_locked_state  # noqa: E402
+from spice_run import Environment, level_text, link_logic, report, run_folder, run_ngspice  # noqa: E402
 from model import Channel  # noqa: E402
 from model.analysis import sine_enob  # noqa: E402
 from model.parameters import save_parameters  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-MIDDLE_V = (bench.SPAN_BOTTOM + bench.SPAN_TOP) / 2
+MIDDLE_V = (stimuli.SPAN_BOTTOM + stimuli.SPAN_TOP) / 2
 HELD_LEVELS_V = (0.78, 1.02)
 FOLLOWER_SWEEP_V = (0.60, 1.20, 0.005)
 COMPARATOR_LEVELS_V = [round(0.05 + 0.5 * k / 15, 4) for k in range(measure.CELLS)]
@@ -27,8 +29,8 @@ COMPARATOR_LEVELS_V = [round(0.05 + 0.5 * k / 15, 4) for k in range(measure.CELL
 RESET_NS = 0.5
 ENABLE_AFTER_TRIGGER_NS = 6.5
 COUNT_AFTER_TRIGGER_NS = 230.5
-RAMP_START_NS = bench.Timing(bench.RECORD_TURNS).trigger + COUNT_AFTER_TRIGGER_NS
-ENABLE_NS = bench.Timing(bench.RECORD_TURNS).trigger + ENABLE_AFTER_TRIGGER_NS
+RAMP_START_NS = record.Timing(record.RECORD_TURNS).trigger + COUNT_AFTER_TRIGGER_NS
+ENABLE_NS = record.Timing(record.RECORD_TURNS).trigger + ENABLE_AFTER_TRIGGER_NS
 RAMP_RUN_NS = {"range8": 2000.0, "range10": 5600.0}
 RAMP_TABLE_STEP_NS = 2.0
 COUNTER_BITS = 12
@@ -64,7 +66,7 @@ wrdata follower v(bus)
 
 def follower_transfer(env):
     """Bus level against pin level, the input buffer alone."""
-    _, cpu = bench.run_ngspice(env, "follower", follower_deck(env))
+    _, cpu = run_ngspice(env, "follower", follower_deck(env))
     pin, (bus,) = measure.read_waves(env.folder / "follower")
     if len(pin) < 10:
         raise SystemExit("model_bench: the follower sweep gave too few points")
@@ -125,7 +127,7 @@ wrdata ramp_{name} v(ramp)
 def ramp_and_comparators(env, range10):
     """Ramp table from the count start, and each comparator's flip against its level."""
     name = "range10" if range10 else "range8"
-    figures, cpu = bench.run_ngspice(env, f"ramp_{name}", ramp_deck(env, range10))
+    figures, cpu = run_ngspice(env, f"ramp_{name}", ramp_deck(env, range10))
     missing = [f"{kind}{k}" for kind in ("flip", "level") for k in range(measure.CELLS) if f"{kind}{k}" not in figures]
     if missing:
         raise SystemExit(f"model_bench: measures missing on the {name} ramp: {', '.join(missing)}")
@@ -170,32 +172,32 @@ def stored_noise(env):
     """The stored-sample noise, a .noise estimate from the noise bench's own deck."""
     body = (ROOT / "bench/noise.sp").read_text().split("\n", 1)[1]
     deck = f"* stored sample noise\n.include {env.header}\n.include {env.netlist}\n{body}"
-    figures, cpu = bench.run_ngspice(env, "noise", deck)
+    figures, cpu = run_ngspice(env, "noise", deck)
     if "noise_mv" not in figures:
         raise SystemExit("model_bench: the noise deck printed no noise_mv")
     progress(f"stored-sample noise {figures['noise_mv']:.4f} mV rms (a .noise estimate), {cpu:.0f} s of CPU")
     return figures["noise_mv"], cpu
 
 
-class ConvertedHeld(bench.Timing):
+class ConvertedHeld(record.Timing):
     """A record stopped and read at the cells 5 ns before the ramp would start, with the comparators enabled.
 
     It records as many turns as the converted record, because a two-turn record left the cells
     7 mV lower at mid-span than at the span's ends, against the four-turn record, at tt."""
 
     def __init__(self):
-        super().__init__(bench.RECORD_TURNS, convert=True)
+        super().__init__(record.RECORD_TURNS, convert=True)
         self.convert = False
         self.held = self.trigger + COUNT_AFTER_TRIGGER_NS - 5.0
         self.stop = self.held + 1.0
 
 
-def held_record(env, levels, vctl, level_v):
+def held_record(env, levels, state, level_v):
     """Held cell levels and closing instants at one pin level, without conversion."""
     name = f"held_{round(level_v * 1000)}mv"
-    folder = bench.run_folder(env, name)
+    folder = run_folder(env, name)
     timing = ConvertedHeld()
-    deck = bench.record_deck(folder, levels, vctl, bench.vin_flat(level_v), timing)
+    deck = record.record_deck(folder, levels, state, stimuli.vin_flat(level_v), timing)
     # Let the quiet wait before the read take steps of up to 5 ns; the 1 ns print step caps them otherwise
     tran = f".tran 1n {timing.stop:.1f}n"
     if tran not in deck:
@@ -203,15 +205,16 @@ def held_record(env, levels, vctl, level_v):
     deck = deck.replace(tran, f"{tran} 0 5n")
     # Stop the counter clock once conv_en has risen. The logic then waits in SETTLE, and the
     # record skips the 110 counter edges that would each force analog steps before the read.
-    bench.count_clock_file(folder.folder, timing.trigger + ENABLE_AFTER_TRIGGER_NS + 2.0)
-    figures, cpu = bench.run_ngspice(folder, name, deck)
+    stimuli.count_clock_file(folder.folder, timing.trigger + ENABLE_AFTER_TRIGGER_NS + 2.0)
+    figures, cpu = run_ngspice(folder, name, deck)
+    record.check_code(state, record.locked_at_arm(folder, figures, timing)[1])
     log = measure.read_logic_log(folder.folder / "logic_outputs.txt")
     if measure.logic_value(log, "conv_en", (timing.held - 1.0) * 1e-9) != 1:
         raise SystemExit(f"model_bench: conv_en was low when the {name} record read its cells")
     missing = [f"s{k}" for k in range(measure.CELLS) if f"s{k}" not in figures]
     if missing:
         raise SystemExit(f"model_bench: measures missing: {', '.join(missing)}")
-    held = bench.held_voltages(figures)
+    held = record.held_voltages(figures)
     instants = [figures[f"s{k}"] * 1e9 for k in range(measure.CELLS)]
     progress(f"{name}: cells hold {min(held):.4f} to {max(held):.4f} V, {cpu:.0f} s of CPU")
     return held, instants, cpu
@@ -237,25 +240,26 @@ def cell_parameters(follower, held_by_level, instants):
     return {"gain": gains, "pedestal_v": pedestals, "strobe_error_ps": strobe_error}
 
 
-def transistor_record(env, levels, vctl):
+def transistor_record(env, levels, state):
     """The mid-scale 8-bit flat record on transistors; cells that never latched read 0."""
-    folder = bench.run_folder(env, "flat")
-    timing = bench.Timing(bench.RECORD_TURNS)
-    deck = bench.record_deck(folder, levels, vctl, bench.vin_flat(MIDDLE_V), timing)
-    figures, cpu = bench.run_ngspice(folder, "flat", deck, measures_may_fail=True)
+    folder = run_folder(env, "flat")
+    timing = record.Timing(record.RECORD_TURNS)
+    deck = record.record_deck(folder, levels, state, stimuli.vin_flat(MIDDLE_V), timing)
+    figures, cpu = run_ngspice(folder, "flat", deck, measures_may_fail=True)
+    record.check_code(state, record.locked_at_arm(folder, figures, timing)[1])
     codes, trigger_cell, valid, done = measure.read_record(figures, "rec", env.vdd)
     log = measure.read_logic_log(folder.folder / "logic_outputs.txt")
     for cell in range(measure.CELLS):
-        driven = measure.logic_value(log, "rd_code", (timing.slot(cell) - bench.LOGIC_LAG_NS) * 1e-9)
+        driven = measure.logic_value(log, "rd_code", (timing.slot(cell) - record.LOGIC_LAG_NS) * 1e-9)
         if driven != codes[cell]:
             raise SystemExit(f"model_bench: cell {cell} read {codes[cell]}, the logic drove {driven}")
     check_conversion_start(log)
     if "ramp_low" in figures and "ramp_high" in figures:
-        slope = (bench.RAMP_HIGH_V - bench.RAMP_LOW_V) / ((figures["ramp_high"] - figures["ramp_low"]) * 1e6)
-        bench.report("transistor_slope8_v_per_us", slope)
+        slope = (record.RAMP_HIGH_V - record.RAMP_LOW_V) / ((figures["ramp_high"] - figures["ramp_low"]) * 1e6)
+        report("transistor_slope8_v_per_us", slope)
     progress(f"transistor record: done {done}, valid {valid}, codes {min(codes)} to {max(codes)}, {cpu:.0f} s of CPU")
-    bench.report("transistor_done", done)
-    bench.report("transistor_converted_cells", measure.converted_cells(codes))
+    report("transistor_done", done)
+    report("transistor_converted_cells", measure.converted_cells(codes))
     return codes, figures, cpu
 
 
@@ -281,19 +285,20 @@ def agreement(model_codes, transistor_codes):
 
 
 def main():
-    env = bench.Environment()
-    levels = bench.level_text()
-    bench.link_logic(env.folder)
+    env = Environment()
+    levels = level_text()
+    link_logic(env.folder)
     cpu = {}
 
     # Lock the line for the channel records
-    progress(f"model at {env.corner}: finding the locked control voltage")
-    vctl, cpu["lock"] = bench.find_lock_voltage(env, levels)
-    bench.report("vctl_lock_v", vctl)
+    progress(f"model at {env.corner}: finding the locked state")
+    state, cpu["lock"] = find_locked_state(env, levels)
+    report("vctl_lock_v", state.vctl)
+    report("trim_code", state.code)
 
     # Run the transistor record, each held record and the block simulations side by side
     def blocks():
-        block_env = bench.run_folder(env, "blocks")
+        block_env = run_folder(env, "blocks")
         follower, follower_cpu = follower_transfer(block_env)
         ramps, flips, ramp_cpu = {}, {}, 0.0
         for name, range10 in (("range8", False), ("range10", True)):
@@ -303,8 +308,8 @@ def main():
         return follower, ramps, flips, noise_mv, follower_cpu + ramp_cpu + noise_cpu
 
     with ThreadPoolExecutor(max_workers=2 + len(HELD_LEVELS_V)) as pool:
-        record_job = pool.submit(transistor_record, env, levels, vctl)
-        held_jobs = {level: pool.submit(held_record, env, levels, vctl, level) for level in HELD_LEVELS_V}
+        record_job = pool.submit(transistor_record, env, levels, state)
+        held_jobs = {level: pool.submit(held_record, env, levels, state, level) for level in HELD_LEVELS_V}
         block_job = pool.submit(blocks)
         follower, ramps, flips, noise_mv, cpu["blocks"] = block_job.result()
         held_results, cpu["held"] = {}, 0.0
@@ -323,7 +328,7 @@ def main():
         "cells": cell_parameters(follower, {level: result[0] for level, result in held_results.items()}, instants),
         "ramp": ramps,
         "comparator": comparator_offset_and_delay(ramps, flips),
-        "counter": {"period_ns": bench.COUNT_PERIOD_NS, "bits": COUNTER_BITS},
+        "counter": {"period_ns": stimuli.COUNT_PERIOD_NS, "bits": COUNTER_BITS},
         "grid_ps": measure.GRID_PS,
         "noise_mv_rms": noise_mv,
     }
@@ -338,17 +343,17 @@ def main():
         f"{cell} {m} {t}\n" for cell, (m, t) in enumerate(zip(model_codes, transistor_codes))))
     progress("model codes: " + " ".join(str(code) for code in model_codes))
     progress("transistor codes: " + " ".join(str(code) for code in transistor_codes))
-    bench.report("agreement_lsb", agreement(model_codes, transistor_codes))
-    bench.report("model_mean_code", float(np.mean(model_codes)))
-    bench.report("transistor_mean_code", float(np.mean(transistor_codes)))
-    bench.report("noise_mv", noise_mv)
+    report("agreement_lsb", agreement(model_codes, transistor_codes))
+    report("model_mean_code", float(np.mean(model_codes)))
+    report("transistor_mean_code", float(np.mean(transistor_codes)))
+    report("noise_mv", noise_mv)
 
     # Record the 20 MHz sine at the 10-bit range
     enob, _ = sine_enob(channel, SINE_MHZ, range10=True, records=SINE_RECORDS, seed=SEED)
-    bench.report("enob_10bit", enob)
+    report("enob_10bit", enob)
     for name, used in cpu.items():
         progress(f"CPU for {name}: {used:.0f} s")
-    bench.report("cpu_s", sum(cpu.values()), 3)
+    report("cpu_s", sum(cpu.values()), 3)
     return 0
 
 

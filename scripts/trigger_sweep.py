@@ -6,22 +6,25 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import channel_bench as bench  # noqa: E402
 import measure  # noqa: E402
+from lock_search import find_locked_state  # noqa: E402
+from record import strobe_fixture  # noqa: E402
+from spice_run import Environment, level_text, progress, report, run_ngspice  # noqa: E402
+from stimuli import PERIOD_NS  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP_PS = 10
 # The phases at which an inverter-chain capture read an empty word at slow
 CI_PHASES_PS = (100, 120, 140, 160, 180)
 LOCK_CYCLES = 2
-TRIGGER_BASE_NS = 2.0 + (LOCK_CYCLES + 2) * bench.PERIOD_NS
+TRIGGER_BASE_NS = 2.0 + (LOCK_CYCLES + 2) * PERIOD_NS
 STOP_AFTER_NS = 5.0
 ENABLES = " ".join(f"v(en{k})" for k in range(16))
 # Cells whose enable latch was transparent when run fell: the eight after the newest
 TRANSPARENT_CELLS = 8
 
 
-def phase_deck(env, levels, vctl, phase_ps):
+def phase_deck(env, levels, state, phase_ps):
     stop = TRIGGER_BASE_NS + STOP_AFTER_NS
     trigger = TRIGGER_BASE_NS + phase_ps * 1e-3
     measures = "\n".join(f"meas tran word{k} find v(captured{k}) at={stop - 0.1:.2f}n" for k in range(16))
@@ -30,7 +33,7 @@ def phase_deck(env, levels, vctl, phase_ps):
 .include {env.netlist}
 {levels}
 .option method=gear reltol=1e-4 rshunt=1e9 klu
-{bench.strobe_fixture(env, vctl, stop, trigger)}
+{strobe_fixture(env, state, stop, trigger)}
 .save {" ".join(f"v(ng{k})" for k in range(16))} {" ".join(f"v(captured{k})" for k in range(16))} {ENABLES} v(run) v(xcontrol.capture)
 .tran 50p {stop:.2f}n
 .control
@@ -88,13 +91,13 @@ def newest_low_v(time, enables, run_fall, capture, newest):
     return min(levels)
 
 
-def run_phase(env, levels, vctl, phase_ps):
+def run_phase(env, levels, state, phase_ps):
     folder = env.folder / f"phase_{phase_ps:03d}"
     folder.mkdir(exist_ok=True)
-    phase_env = bench.Environment.__new__(bench.Environment)
+    phase_env = Environment.__new__(Environment)
     phase_env.__dict__.update(env.__dict__)
     phase_env.folder = folder
-    figures, cpu = bench.run_ngspice(phase_env, "phase", phase_deck(phase_env, levels, vctl, phase_ps))
+    figures, cpu = run_ngspice(phase_env, "phase", phase_deck(phase_env, levels, state, phase_ps))
     return read_phase(folder, figures, env.vdd, phase_ps, cpu)
 
 
@@ -121,13 +124,13 @@ def read_phase(folder, figures, vdd, phase_ps, cpu=0.0):
 
 
 def sweep(env, phases, workers):
-    levels = bench.level_text()
-    vctl, cpu = bench.find_lock_voltage(env, levels)
-    bench.progress(f"{env.corner}: lock voltage {vctl:.4f} V")
+    levels = level_text()
+    state, cpu = find_locked_state(env, levels)
+    progress(f"{env.corner}: lock voltage {state.vctl:.4f} V, trim code {state.code}")
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(lambda phase: run_phase(env, levels, vctl, phase), phases))
+        results = list(pool.map(lambda phase: run_phase(env, levels, state, phase), phases))
     for result in results:
-        bench.progress(f"{env.corner} phase {result['phase_ps']:3d} ps: index {result['index']:2d}, "
+        progress(f"{env.corner} phase {result['phase_ps']:3d} ps: index {result['index']:2d}, "
                        f"newest written {result['newest']:2d}, first refused gate {result['stray_gate_v']:.3f} V, "
                        f"capture {result['margin_before_ps']:.0f} ps after the last transparent enable and "
                        f"{result['margin_after_ps']:.0f} ps before the newest release, newest enable down to "
@@ -143,7 +146,7 @@ def main(argv):
     parser.add_argument("--phases", help="comma-separated phases in ps, in place of the whole sweep")
     parser.add_argument("--summarize", action="store_true", help="read the phase runs already in the folder")
     arguments = parser.parse_args(argv[1:])
-    env = bench.Environment()
+    env = Environment()
     if arguments.ci:
         phases = CI_PHASES_PS
     elif arguments.phases:
@@ -163,13 +166,13 @@ def main(argv):
     if not results:
         raise SystemExit("trigger_sweep: no phase gave a result")
     errors = sum(1 for result in results if result["index"] != result["newest"])
-    bench.report("index_errors", errors)
-    bench.report("phases", len(results))
-    bench.report("stray_gate_max_v", max(result["stray_gate_v"] for result in results))
-    bench.report("margin_before_min_ps", min(result["margin_before_ps"] for result in results))
-    bench.report("margin_after_min_ps", min(result["margin_after_ps"] for result in results))
-    bench.report("newest_low_min_v", min(result["newest_low_v"] for result in results))
-    bench.report("cpu_s", cpu, 3)
+    report("index_errors", errors)
+    report("phases", len(results))
+    report("stray_gate_max_v", max(result["stray_gate_v"] for result in results))
+    report("margin_before_min_ps", min(result["margin_before_ps"] for result in results))
+    report("margin_after_min_ps", min(result["margin_after_ps"] for result in results))
+    report("newest_low_min_v", min(result["newest_low_v"] for result in results))
+    report("cpu_s", cpu, 3)
     (env.folder / "sweep.txt").write_text(
         f"# written by scripts/trigger_sweep.py at corner {env.corner}; blocks from their schematics, the array as signoff netlisted it (its extraction unless run with --schematic)\n"
         "# phase_ps index newest stray_gate_v margin_before_ps margin_after_ps newest_low_v word"

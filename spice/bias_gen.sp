@@ -1,4 +1,4 @@
-bias generator
+* bias generator
 .subckt bias_gen iref ibuf icmp iramp vdd vss
 
 * Every NMOS of the mirror is built from the same 1u by 4u finger, so the ten-to-one

@@ -1,5 +1,5 @@
 * charge pump
-.subckt charge_pump up upb dn dnb rst vctl vdd vss
+.subckt charge_pump up upb dn dnb rst hold vctl vdd vss
 
 * hold loop at minimum delay in reset
 XMrp rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -15,11 +15,21 @@ XMrpark rmid rstb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 XCloop vctl vss cap_cmim w=32u l=32u  ; 1.5 pF, with the gates about 0.4 of the error corrected per cycle at tt
 
 * copy line current for the pump
-XMreplica replica vctl vss vss sg13_lv_nmos w=2.2u l=0.5u as=0.75p ad=0.75p ps=5.08u pd=5.08u  ; same device as a starving NMOS, about 50 uA at lock
+XMreplica replica vctl rsrc vss sg13_lv_nmos w=2.2u l=0.5u as=0.75p ad=0.75p ps=5.08u pd=5.08u  ; same device as a starving NMOS, about 50 uA at lock
+XMrswitch rsrc holdb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; about 5 mV drop at 50 uA, a common scale on both pump currents
 XMcascode vbp vdd replica vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; keeps the replica saturated when vbp falls at high current
 XMdiode vbp vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 XMbranch vbn vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 XMndiode vbn vbn vss vss sg13_lv_nmos w=2.2u l=0.5u as=0.75p ad=0.75p ps=5.08u pd=5.08u  ; both pump currents come from one mirror, so they match
+
+* park both sources' gates while held
+* With vbp at vdd and the replica cut, the up source is off behind its open switch, and the branch
+* leaves vbn at vss, so neither source leaks into vctl. The replica pulls vbp back within about
+* 3 ns, inside the blanked first reference cycle. A switch in series with the up source's gate
+* alone cost 2 fC a cycle at tt, since the source node's step then kicked its gate.
+XMhip holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMhin holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMbpark vbp holdb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * source up current, switched at its source
 * Switching at the source keeps gate feedthrough off vctl, since the current device isolates it.

@@ -1,4 +1,4 @@
-conversion comparator
+* conversion comparator
 .subckt comparator cell ramp icmp en out vdd vss
 
 * buffer enable

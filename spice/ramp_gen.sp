@@ -1,4 +1,4 @@
-ramp generator
+* ramp generator
 .subckt ramp_gen ibias rst range10 ramp vdd vss
 
 * buffer reset and range

@@ -1,5 +1,5 @@
 * strobe control
-.subckt strobe_control arm trigger rst_n clk_ref line_en en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 run clk_line hold captured0 captured1 captured2 captured3 captured4 captured5 captured6 captured7 captured8 captured9 captured10 captured11 captured12 captured13 captured14 captured15 stop_late vdd vss
+.subckt strobe_control arm arm_ready trigger rst_n dll_rst clk_ref line_en en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 run clk_line hold captured0 captured1 captured2 captured3 captured4 captured5 captured6 captured7 captured8 captured9 captured10 captured11 captured12 captured13 captured14 captured15 stop_late vdd vss
 
 * make arm and trigger edges into pulses
 XMarmd1n arm_d1 arm vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -8,10 +8,22 @@ XMarmd2n arm_d2 arm_d1 vss vss sg13_lv_nmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=
 XMarmd2p arm_d2 arm_d1 vdd vdd sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMarmd3n arm_d3 arm_d2 vss vss sg13_lv_nmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; pulse about 100 ps
 XMarmd3p arm_d3 arm_d2 vdd vdd sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMarmpn1 arm_pulse_b arm arm_pn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMarmpn2 arm_pn arm_d3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMarmpn1 arm_pulse_b arm arm_pn vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; three in series
+XMarmpn2 arm_pn arm_d3 arm_pr vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMarmpn3 arm_pr ready vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMarmpp1 arm_pulse_b arm vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMarmpp2 arm_pulse_b arm_d3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMarmpp3 arm_pulse_b ready vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* buffer arm_ready from the logic, and invert dll_rst
+* The run latch is set only while the logic is idle and locked, so an arm before lock, during the
+* stop or during a conversion never starts a record.
+XMrd1n ready_b arm_ready vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrd1p ready_b arm_ready vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrd2n ready ready_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrd2p ready ready_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdrn dll_rst_b dll_rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMdrp dll_rst_b dll_rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMtriggerd1n trigger_d1 trigger vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMtriggerd1p trigger_d1 trigger vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMtriggerd2n trigger_d2 trigger_d1 vss vss sg13_lv_nmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -23,17 +35,19 @@ XMtriggerpn2 trigger_pn trigger_d3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad
 XMtriggerpp1 trigger_pulse_b trigger vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMtriggerpp2 trigger_pulse_b trigger_d3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* run latch, set by arm, cleared by trigger or rst_n
+* run latch, set by arm, cleared by trigger, rst_n or dll_rst
 XMrsn1 runq arm_pulse_b rs_a vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrsn2 rs_a runqb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrsp1 runq arm_pulse_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrsp2 runq runqb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrrn1 runqb trigger_pulse_b rr_a vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMrrn2 rr_a runq rr_b vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMrrn3 rr_b rst_n vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMrrn3 rr_b rst_n rr_c vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; four in series
+XMrrn4 rr_c dll_rst_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMrrp1 runqb trigger_pulse_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrrp2 runqb runq vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrrp3 runqb rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrrp4 runqb dll_rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * drive run line to the 16 enable latches
 XMrb1n run_b1 runq vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

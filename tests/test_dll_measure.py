@@ -173,6 +173,8 @@ def test_relock_known_cycle(tmp_path):
     time, pair = dll_measure.read_pair(path)
     values = dll_measure.relock(time, pair[:, 0], pair[:, 1], case["restart_time"])
     assert values["relock_cycles"] == case["relock_cycles"]
+    # 4.3, 4.1, 4.02 and 4.005 ns: within 10 ps of the period from the fourth cycle on
+    assert values["grid_relock_cycles"] == 4
     assert values["first_error_ps"] == pytest.approx(case["first_error_ps"], abs=0.5)
     assert abs(values["restart_settle_error_ps"]) < 0.1
 
@@ -196,6 +198,15 @@ def test_relock_ignores_edges_before_restart():
     assert abs(values["first_error_ps"]) < 0.5
 
 
+def test_relock_off_the_grid_gives_no_grid_count():
+    delays = [4.1e-9, 4.03e-9] + [4.012e-9] * 20
+    time, reference, feedback = render_pair(delays, 4e-9, 2.0e-8, locked_before=3)
+    values = dll_measure.relock(time, reference, feedback, 2.0e-8)
+    assert values["relock_cycles"] == 3
+    assert values["grid_relock_cycles"] is None
+    assert values["restart_settle_error_ps"] == pytest.approx(12.0, abs=0.5)
+
+
 def test_relock_still_moving_fails():
     delays = [4.0e-9 + 100e-12 * 0.9 ** n for n in range(20)]
     time, reference, feedback = render_pair(delays, 4e-9, 2.0e-8)
@@ -214,3 +225,18 @@ def test_read_pair_missing_and_garbled(tmp_path):
         dll_measure.read_pair(tmp_path / "absent.txt")
     with pytest.raises(dll_measure.MeasureError):
         dll_measure.read_pair(CASES / "dll_restart_garbled.txt")
+
+
+def test_paired_delays_known_values():
+    delays = [4.2e-9, 4.05e-9, 3.99e-9, 4.0e-9, 4.0e-9]
+    time, reference, feedback = render_pair(delays, 4e-9, 1e-9)
+    found = dll_measure.paired_delays(time, reference, feedback)
+    assert len(found) >= 4
+    assert found[0] == pytest.approx(4.2e-9, abs=1e-12)
+    assert found[2] == pytest.approx(3.99e-9, abs=1e-12)
+
+
+def test_paired_delays_flat_taps_fail():
+    time = np.linspace(0, 1e-8, 100)
+    with pytest.raises(dll_measure.MeasureError):
+        dll_measure.paired_delays(time, np.zeros(100), np.zeros(100))

@@ -223,33 +223,75 @@ def write_logic_log(path, rows):
     return path
 
 
-IDLE = ["1", "0", "1", "000000000000", "0000", "0", "0"]
+IDLE = ["1", "0", "1", "1", "1", "100101", "000000000000", "0000", "0", "0"]
 
 
 def test_logic_log_gives_the_value_held_at_a_time(tmp_path):
-    converting = ["0", "1", "0", "000000000000", "0110", "1", "0"]
-    readout = ["1", "0", "1", "000010010110", "0110", "1", "1"]
+    converting = ["0", "1", "0", "0", "1", "100101", "000000000000", "0110", "1", "0"]
+    readout = ["1", "0", "1", "0", "1", "100101", "000010010110", "0110", "1", "1"]
     log = measure.read_logic_log(write_logic_log(tmp_path / "log.txt",
                                                  [(0, IDLE), (40000, converting), (1500000, readout)]))
     assert measure.logic_value(log, "conv_en", 39.9e-9) == 0
     assert measure.logic_value(log, "conv_en", 40.0e-9) == 1
+    assert measure.logic_value(log, "arm_ready", 39.9e-9) == 1
+    assert measure.logic_value(log, "arm_ready", 1.6e-6) == 0
+    assert measure.logic_value(log, "trim", 100e-9) == 37
     assert measure.logic_value(log, "trig_cell", 100e-9) == 6
     assert measure.logic_value(log, "rd_code", 1.6e-6) == 0b000010010110
     assert measure.logic_value(log, "done", 1.6e-6) == 1
 
 
 def test_logic_log_refuses_unknown_values(tmp_path):
-    unknown = ["x", "0", "1", "xxxxxxxxxxxx", "xxxx", "x", "x"]
+    unknown = ["x", "0", "1", "0", "x", "xxxxxx", "xxxxxxxxxxxx", "xxxx", "x", "x"]
     log = measure.read_logic_log(write_logic_log(tmp_path / "log.txt", [(0, unknown), (5000, IDLE)]))
     with pytest.raises(measure.MeasureError):
         measure.logic_value(log, "rd_code", 1e-9)
     with pytest.raises(measure.MeasureError):
+        measure.logic_value(log, "trim", 1e-9)
+    with pytest.raises(measure.MeasureError):
         measure.logic_value(log, "line_en", -1e-9)
     assert measure.logic_value(log, "line_en", 6e-9) == 1
+    assert measure.logic_value(log, "locked", 6e-9) == 1
 
 
-@pytest.mark.parametrize("text", ["", "100 1 0 1 000 0000 0 0\n", "abc 1 0 1 000000000000 0000 0 0\n",
-                                  "100 1 0 1 000000000000 0000 0\n", "100 1 0 2 000000000000 0000 0 0\n"])
+def test_logic_log_refuses_an_unknown_output(tmp_path):
+    log = measure.read_logic_log(write_logic_log(tmp_path / "log.txt", [(0, IDLE)]))
+    with pytest.raises(measure.MeasureError):
+        measure.logic_value(log, "lock", 1e-9)
+
+
+def test_logic_log_of_a_search():
+    """The wrapper's log of a search from reset, against an arbiter that alternates."""
+    log = measure.read_logic_log(CASES / "logic_search_log.txt")
+    assert measure.logic_value(log, "trim", 2e-9) == 32
+    assert measure.logic_value(log, "locked", 2e-9) == 0
+    assert measure.logic_value(log, "arm_ready", 2e-9) == 0
+    end = log[-1][0]
+    assert measure.logic_value(log, "locked", end) == 1
+    assert measure.logic_value(log, "arm_ready", end) == 1
+    assert measure.logic_value(log, "trim", end) == 0b011000
+    # Lock comes 98 line cycles of 4 ns after the search's reset
+    lock = next(time for time, values in log if values["locked"] == 1)
+    assert lock == pytest.approx(1.15e-9 + 98 * 4e-9)
+
+
+def test_logic_log_of_a_locked_start():
+    """The wrapper's log with +locked_trim=37: the code from time zero, locked with rst_n, then a record."""
+    log = measure.read_logic_log(CASES / "logic_locked_log.txt")
+    assert all(values["trim"] == 37 for _, values in log)
+    assert measure.logic_value(log, "locked", 3.0e-9) == 1
+    assert measure.logic_value(log, "arm_ready", 13.9e-9) == 1
+    assert measure.logic_value(log, "conv_en", log[-1][0]) == 0
+    assert measure.logic_value(log, "done", log[-1][0]) == 1
+    assert measure.logic_value(log, "valid", log[-1][0]) == 1
+
+
+@pytest.mark.parametrize("text", ["", "100 1 0 1 0 1 100101 000 0000 0 0\n",
+                                  "abc 1 0 1 0 1 100101 000000000000 0000 0 0\n",
+                                  "100 1 0 1 0 1 100101 000000000000 0000 0\n",
+                                  "100 1 0 2 0 1 100101 000000000000 0000 0 0\n",
+                                  "100 1 0 1 0 1 10010 000000000000 0000 0 0\n",
+                                  "100 1 0 1 000000000000 0000 0 0\n"])
 def test_garbled_logic_log_fails(tmp_path, text):
     path = tmp_path / "log.txt"
     path.write_text(text)

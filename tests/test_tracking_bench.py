@@ -51,6 +51,16 @@ def test_takes_lowest_bandwidth_of_three_levels():
     assert tracking_bench.lowest_bandwidth(figures) == pytest.approx(1802.1)
 
 
+def test_lowest_bandwidth_in_either_order():
+    print("taking the lowest bandwidth whichever level carries it")
+    names = [f"bw_{level}_mhz" for level in tracking_bench.PIN_LEVELS]
+    rising = {name: 1000.0 + 100.0 * index for index, name in enumerate(names)}
+    falling = {name: 1000.0 + 100.0 * (len(names) - 1 - index) for index, name in enumerate(names)}
+    assert tracking_bench.lowest_bandwidth(rising) == pytest.approx(1000.0)
+    assert tracking_bench.lowest_bandwidth(falling) == pytest.approx(1000.0)
+    assert min(rising, key=rising.get) != min(falling, key=falling.get)
+
+
 def test_refuses_log_without_a_level():
     print("refusing a log that lacks the top level")
     figures = measure.read_figures((CASES / "tracking_log.txt").read_text())

@@ -1,0 +1,178 @@
+"""The locked state, found open loop: the control voltage on the line alone, then the trim code."""
+
+from collections import namedtuple
+
+from spice_run import progress, run_ngspice
+from stimuli import (BENCH_INVERTER, EDGE_NS, PERIOD_NS, TAPS, TRIM_BITS, pwl, tap_loads,
+                     trim_sources)
+
+LockedState = namedtuple("LockedState", "vctl code")
+MID_CODE = 2 ** (TRIM_BITS - 1)
+# The clock's rising edges in the charge deck; the detector leaves hold before the first
+CHARGE_CLOCK_NS = 1.0
+CHARGE_HOLD_NS = 0.5
+# Ref edge 1 is blanked, so ref edge 2 meets feedback edge 1; the second compared cycle is integrated
+CHARGE_FROM_NS = CHARGE_CLOCK_NS + 2 * PERIOD_NS - 1.0
+CHARGE_TO_NS = CHARGE_FROM_NS + PERIOD_NS
+
+
+class SearchError(Exception):
+    pass
+
+
+def line_deck(env, levels, vctl):
+    """The line alone, held open, with the control voltage forced."""
+    return f"""* line delay at a forced control voltage
+.include {env.header}
+.include {env.netlist}
+{levels}
+.option method=gear reltol=1e-4 rshunt=1e12 klu
+Vdd vdd 0 {env.vdd}
+Vclock clock_source 0 {pwl([(0.0, 0.0), (1.0, 0.0), (1.0 + EDGE_NS, env.vdd)])}
+Rclock clock_source clock 50
+Xdriver1 clock clock_b vdd 0 bench_inverter
+Xdriver2 clock_b clk_line vdd 0 bench_inverter
+Vhold hold 0 {env.vdd}
+Vreset dll_rst 0 0
+Vcontrol vctl 0 {vctl:.5f}
+{trim_sources(env.vdd, MID_CODE)}
+Xline clk_line dll_rst hold trim0 trim1 trim2 trim3 trim4 trim5 {TAPS} vctl late vdd 0 dll
+{tap_loads()}
+{BENCH_INVERTER}
+.save v(tap0) v(tap16)
+.tran 5p 14n
+.control
+stop when v(tap16) > {0.8 * env.vdd}
+run
+meas tran start when v(tap0)={env.vdd / 2} rise=1
+meas tran finish when v(tap16)={env.vdd / 2} rise=1
+let line_delay_ns = (finish - start) * 1e9
+print line_delay_ns
+.endc
+.end
+"""
+
+
+def charge_deck(env, levels, vctl, code):
+    """Line, detector and pump at a held control voltage: the net charge into vctl over one compared
+    cycle, positive when the pump raises vctl (up, toward a shorter line)."""
+    stop = CHARGE_TO_NS + 0.5
+    clock = []
+    time_ns = CHARGE_CLOCK_NS
+    while time_ns < stop:
+        clock += [(time_ns, 0.0), (time_ns + EDGE_NS, env.vdd),
+                  (time_ns + PERIOD_NS / 2, env.vdd), (time_ns + PERIOD_NS / 2 + EDGE_NS, 0.0)]
+        time_ns += PERIOD_NS
+    return f"""* pump charge at trim code {code}
+.include {env.header}
+.include {env.netlist}
+{levels}
+.option method=gear reltol=1e-4 rshunt=1e12 klu
+Vdd vdd 0 {env.vdd}
+Vclock clock_source 0 {pwl([(0.0, 0.0)] + clock)}
+Rclock clock_source clock 50
+Xdriver1 clock clock_b vdd 0 bench_inverter
+Xdriver2 clock_b clk_line vdd 0 bench_inverter
+Vhold hold 0 {pwl([(0.0, env.vdd), (CHARGE_HOLD_NS, env.vdd), (CHARGE_HOLD_NS + EDGE_NS, 0.0)])}
+Vreset dll_rst 0 0
+Vcontrol vctl 0 {vctl:.5f}
+{trim_sources(env.vdd, code)}
+Xline clk_line dll_rst hold trim0 trim1 trim2 trim3 trim4 trim5 {TAPS} vctl late vdd 0 dll
+{tap_loads()}
+{BENCH_INVERTER}
+.save v(tap0) v(tap16) i(vcontrol)
+.tran 5p {stop:.2f}n
+.control
+run
+meas tran charge integ i(vcontrol) from={CHARGE_FROM_NS:.2f}n to={CHARGE_TO_NS:.2f}n
+let charge_fc = charge * 1e15
+print charge_fc
+.endc
+.end
+"""
+
+
+def search_voltage(delay_at, low, high, period_ns=PERIOD_NS, steps=10, tolerance_ns=0.002):
+    """Control voltage for one period of line delay, by regula falsi (Illinois) on the line's rate.
+
+    The rate, the inverse of the delay, is nearly linear in the control voltage; an edge that does
+    not arrive within the run counts as rate zero. A search that ends outside the tolerance fails."""
+    def rate_error(delay):
+        return (0.0 if delay is None else 1.0 / delay) - 1.0 / period_ns
+
+    delay_high, delay_low = delay_at(high), delay_at(low)
+    error_high, error_low = rate_error(delay_high), rate_error(delay_low)
+    progress(f"line delay at {high:.3f} V: {delay_high} ns; at {low:.3f} V: {delay_low} ns")
+    if error_high <= 0 or error_low >= 0:
+        raise SearchError("one period lies outside the line's delay range")
+    side = 0
+    for step in range(steps):
+        vctl = low - error_low * (high - low) / (error_high - error_low)
+        delay = delay_at(vctl)
+        progress(f"search step {step + 1}: {vctl:.4f} V gives {delay} ns")
+        if delay is not None and abs(delay - period_ns) < tolerance_ns:
+            return vctl
+        error = rate_error(delay)
+        if error < 0:
+            low, error_low = vctl, error
+            if side == -1:
+                error_high /= 2
+            side = -1
+        else:
+            high, error_high = vctl, error
+            if side == 1:
+                error_low /= 2
+            side = 1
+    raise SearchError(f"no control voltage within {tolerance_ns * 1e3:.0f} ps of one period after {steps} steps")
+
+
+def search_code(charge_at, bits=TRIM_BITS):
+    """Trim code whose net pump charge at one period of line delay lies nearest zero.
+
+    A larger code delays the reference more, so the charge falls with the code. Successive
+    approximation keeps a bit while the charge stays positive (the loop would settle short);
+    the two codes that bracket zero are then both known, and the nearer one is taken."""
+    charges = {}
+
+    def charge(code):
+        if code not in charges:
+            charges[code] = charge_at(code)
+        return charges[code]
+
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if charge(trial) > 0:
+            code = trial
+    top = 2 ** bits - 1
+    if code == top:
+        raise SearchError(f"the net charge stays positive up to code {top}")
+    if code == 0 and charge(0) <= 0:
+        raise SearchError("the net charge is negative already at code 0")
+    return code if abs(charge(code)) <= abs(charge(code + 1)) else code + 1
+
+
+def find_locked_state(env, levels):
+    """Bisect the control voltage on the line alone, then the trim code at that voltage."""
+    cpu = {"total": 0.0}
+
+    def delay_at(vctl):
+        figures, used = run_ngspice(env, "line", line_deck(env, levels, vctl), measures_may_fail=True)
+        cpu["total"] += used
+        return figures.get("line_delay_ns")
+
+    def charge_at(code):
+        figures, used = run_ngspice(env, "charge", charge_deck(env, levels, vctl, code))
+        cpu["total"] += used
+        if "charge_fc" not in figures:
+            raise SearchError(f"the charge deck at code {code} printed no charge")
+        progress(f"trim code {code}: net pump charge {figures['charge_fc']:+.3f} fC")
+        return figures["charge_fc"]
+
+    try:
+        vctl = search_voltage(delay_at, 0.45, env.vdd)
+        code = search_code(charge_at)
+    except SearchError as error:
+        raise SystemExit(f"lock_search: {error}") from None
+    progress(f"locked state: {vctl:.4f} V, trim code {code}, {cpu['total']:.0f} s of CPU")
+    return LockedState(vctl, code), cpu["total"]

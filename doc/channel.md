@@ -2,7 +2,7 @@
 
 ## How a record runs
 
-The linearity, pedestal, pulse and power benches are command benches (`scripts/channel_bench.py`). Each first finds the control voltage for one period of line delay on the line alone: the dll level with every tap loaded by 20 fF, the detector held, and the control voltage forced. It measures the delay of one edge through the line and closes in by regula falsi on the line's rate, the inverse of its delay, to within 2 ps. Then the whole channel (spice/channel.sp) starts from that voltage with the run latch cleared and runs:
+The linearity, pedestal, pulse and power benches are command benches (`scripts/channel_bench.py`, with the ngspice runs in `scripts/spice_run.py`, the sources in `scripts/stimuli.py`, the locked-state search in `scripts/lock_search.py` and the record deck and its readout in `scripts/record.py`). Each first finds the locked state open loop (notes on the delay-locked line): the control voltage for one period of line delay on the line alone, then the trim code at which the pump's net charge over one compared cycle is nearest zero. Then the whole channel (spice/channel.sp) starts from that voltage with the run latch cleared, the logic starts locked on that code, and the record runs:
 
 | Time | Event |
 |---|---|
@@ -13,7 +13,7 @@ The linearity, pedestal, pulse and power benches are command benches (`scripts/c
 | 50 ns | the bench stops its reference clock |
 | trigger + 1.45 us | readout: one slot of cell 1, then the 16 codes, 2 ns a cell |
 
-The logic waits one count after it sees run fall, gates the clock, raises conv_en, waits 112 counts (224 ns) for the comparator tail line to settle, and then starts the ramp and the Gray count on one edge. done rises when all 16 cells have latched, and line_en rises with it, so the line relocks while idle. The held control voltage drifts during a conversion (by 29 mV at fast and 85 C), so after a conversion the logic counts reference cycles from line_en rising, and a record is valid only if 44 had passed when it stopped: 40 for the relock (RELOCK_CYCLES, the plan's lock budget) and four turns for its 16 cells. After reset the line locks from dll_rst, which you time, so the first record after rst_n needs no count.
+The logic waits one count after it sees run fall, gates the clock, raises conv_en, waits 112 counts (224 ns) for the comparator tail line to settle, and then starts the ramp and the Gray count on one edge. done rises when all 16 cells have latched, and line_en rises with it, so the line relocks on its held code while idle. After a conversion a record is valid only if RELOCK_CYCLES + 4 reference cycles had passed from that restart to the stop. Every record checks that locked had risen before arm and that the trim nodes held the locked code, and fails otherwise, because the run latch ignores an arm before locked.
 
 The record, line, dll and trigger decks solve with KLU, which took 184 CPU s against 266 s with the default solver for the first 20 ns of a record at tt (the two side by side on one machine); the held voltages of a whole flat record agreed within 0.07 mV and three cells' codes moved by one count. The counter clock reaches only the logic, so the benches give it as an event source (d_source) at 500 MHz. As an analog source its 1300 edges in a conversion would force ten times as many analog time steps. Every other input comes through 50 ohm with 50 ps edges.
 

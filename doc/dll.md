@@ -2,47 +2,45 @@
 
 ## Design
 
-The gated 250 MHz reference enters a fixed two-inverter buffer whose output is tap0. Sixteen delay_stage cells follow, and tap k is the output of stage k. Each stage is two inverters whose pull-downs are starved by NMOS devices (2.2 um by 0.5 um in the first inverter, twice that in the second) with their gates on the control voltage vctl. The first inverter's starved pull-down sets the rising tap edge and the second's sets the falling edge, so the duty cycle holds along the line and no PMOS bias line is needed. The starving NMOS is the line's V-to-I, so vctl drives the 32 starving gates directly and the loop has no bias pole.
+The gated 250 MHz reference (clk_line) enters stage 0, a delay_stage on vctl like every other stage, whose output is tap0. Sixteen more stages follow, and tap k is the output of stage k. A seventeenth stage on tap16 has no load and stands in for the next stage, so every tap drives one stage input. Each stage is two inverters whose pull-downs are starved by NMOS devices (2.2 um by 0.5 um in the first inverter, twice that in the second) with their gates on vctl. The first inverter's starved pull-down sets the rising tap edge and the second's the falling edge, so the duty cycle holds along the line and no PMOS bias line is needed. The starving NMOS is the line's V-to-I, so vctl drives the starving gates directly and the loop has no bias pole.
 
-phase_detector compares tap0 (reference) with tap16 (feedback) through matched input buffers. While hold is high (clock gated, or dll_rst) both flops are cleared, and after hold falls the first reference edge is blanked, so the first comparison pairs reference edge 2 with feedback edge 1.
+tap0 and tap16 reach the phase detector and the line arbiter through a tap_buffer each (an inverter of 1 um by 0.26 um NMOS and 2 um by 0.26 um PMOS, then a 2 um and 4 um inverter). Taps 1 to 15 each carry an unloaded tap_buffer of the same size, so every tap sees one stage input, one tap_buffer input, its strobe gates and its wire. Because tap0 now comes out of a starved stage too, the two compared edges have one shape at every corner and control voltage.
 
-charge_pump holds the loop capacitor (1.5 pF of cap_cmim, plus about 0.5 pF of starving gates). A replica of the starving NMOS, cascoded, sets the pump current through one PMOS mirror (16 um by 0.5 um), which feeds both the up source and an NMOS diode for the down source, so the two currents come from the same reference and follow the line's current over the corners. The switches sit at the sources of the current devices, which keeps gate feedthrough off vctl. The charge that each source node gives up after a pulse is matched by a 26 fF capacitor on the NMOS side, about the PMOS source's extra gate area. dll_rst pulls vctl to vdd, the minimum delay, so the loop can only approach one period from below.
+The loop settles where its detector and pump balance, and that point moves with the pump's static offset and the detector's input paths. The line is therefore put on the grid by a trim and an arbiter, and the pump's balance no longer sets the settled point:
+
+- phase_detector compares the buffered tap0 (reference) with the buffered tap16 (feedback). Its reference buffer drives a binary-weighted bank of 63 cap_cmim units (2.1 fF each) through an rppd resistor, and the 6-bit trim code switches 2^k units for bit k. A larger code delays the reference edge and lengthens the settled line. The feedback buffer carries an identical bank tied to code 32, so offsets of either sign are in range. While hold is high (clock gated, or dll_rst) both flops are cleared, and after hold falls the first reference edge is blanked, so the first comparison pairs reference edge 2 with feedback edge 1.
+- line_arbiter decides every cycle whether tap16 rose before or after the next tap0, on matched input stages, and holds the decision for the logic from the taps' falling edge to the next one (late = 1 when tap16 came later, the line is too long).
+- The logic's trim search (notes on the logic's flow) sets the code from the arbiter's decisions after dll_rst or rst_n, raises locked, and tracks by one code while idle.
+
+charge_pump holds the loop capacitor (1.5 pF of cap_cmim, plus about 0.6 pF of starving gates). A replica of the starving NMOS, cascoded, sets the pump current through one PMOS mirror (16 um by 0.5 um), which feeds both the up source and an NMOS diode for the down source. The switches sit at the sources of the current devices. dll_rst pulls vctl to vdd, the minimum delay, so the loop can only approach one period from below. While the clock is gated (hold) or in reset, vbp is pulled to vdd and the replica is cut off, so both current sources are off behind their open switches. The replica pulls vbp back within about 3 ns of the restart, inside the blanked first reference cycle.
 
 | Port (dll level) | Function |
 |---|---|
 | clk | gated reference from strobe_control |
-| rst | dll_rst, holds vctl at vdd |
+| rst | dll_rst, holds vctl at vdd and the pump parked |
 | hold | high while the clock is gated |
+| trim0 to trim5 | trim code from the logic |
 | tap0 to tap16 | taps, 250 ps apart at lock |
-| vctl | control voltage, brought out so benches can start from a searched value |
+| vctl | control voltage, brought out so benches can start from a searched state |
+| late | the arbiter's decision, to the logic |
 
-## Line delay
+## Finding the locked state open loop
 
-Per-stage rising delay of a four-stage line with 23 fF tap loads and the control voltage forced, from a sizing deck that is not kept in the project:
-
-| vctl (V) | tt (ps) | slow (ps) | fast (ps) |
-|---|---|---|---|
-| 0.45 | 702 | none | 452 |
-| 0.55 | 360 | 617 | 274 |
-| 0.65 | 234 | 331 | 192 |
-| 0.75 | 179 | 240 | 151 |
-| 1.08 | 131 | 181 | 107 |
-
-At full control voltage the slow line is 2.9 ns, inside the 3.2 ns budget, and at 0.45 V the fast line is 7.2 ns, over the 5.0 ns minimum. Lock sits near 0.63 V at tt, 0.74 V at slow and 0.57 V at fast, which leaves the pump current devices in saturation.
+Every bench that starts locked (the channel records, the trigger phases, the model bench) finds the locked state within its own command (`scripts/lock_search.py`). First it bisects vctl on the line alone (the dll level with each tap loaded by 20 fF, the detector held) by regula falsi on the line's rate until one edge takes 4.000 ns within 2 ps. Then, with vctl held there by a source, it runs the line, detector and pump from hold and integrates the current into vctl over the second compared cycle, and bisects the trim code bit by bit on the sign of that charge (positive raises vctl and shortens the line, so the code must rise). Of the two codes that bracket zero, the one whose charge is nearer zero is taken. A search that ends outside its tolerance, or whose charge keeps one sign from code 0 to 63, fails the bench. The logic then starts locked on that code (the wrapper reads `locked_trim.txt`), as `.ic` starts vctl, and the record runs three closed-loop cycles before arm. At tt the search gave 0.6410 V and code 28 in 191 CPU s (pulse bench, tt, `signoff sim`), and the logic's own search from dll_rst ended on the same code (dll bench search run at tt and 27 C, below).
 
 ## Bench
 
-The dll bench (`scripts/dll_bench.py`) runs three decks at each corner and mismatch sample:
+The dll bench (`scripts/dll_bench.py`) runs at each corner and temperature end and in each mismatch sample:
 
-1. The line, detector and pump from reset, 60 reference cycles, with each tap loaded by 20 fF of cparasitic for the three strobe_gate inputs and their wire. It prints lock_cycles, settle_error_ps, ripple_ps, overshoot_ps and the correction per cycle.
-2. From the settled control voltage, the line drives the real strobe gates and switches with run high, and strobe_control gates the clock. The 16 closing edges of the switch NMOS gates in one period give strobe_rms_ps, the rms distance from the best-fit 250 ps grid plus one offset. It also prints the boosted gate level.
-3. At the corners only, the line locks, the clock is gated for 8.2 us with hold high, and it restarts for 40 cycles. hold rises in the low phase after the last reference edge, as strobe_control raises it, so the line's last edge reaches a detector already in reset. The control-voltage change over the hold is printed, and the restart is measured by pairing the n-th tap16 edge after the restart with the n-th tap0 edge, since the line holds no edge while the clock is gated: restart_delay_error_ps is the first cycle's error and relock_cycles the cycles until the line delay stays within 2 ps of its settled value. A line still moving at the end of the run gives no relock figure, and the log says so.
+1. The search run: the line, detector, pump and arbiter from dll_rst, with the RTL searching the trim code through d_cosim, for 132 reference cycles, each tap loaded by 20 fF of cparasitic for its strobe gates and wire. dll_rst falls at 10 ns; locked rises 98 cycles later, and the last 20 cycles give the settled delay and the ripple. It prints settle_error_ps (settled delay less one period), lock_cycles (from dll_rst until the delay stays within 2 ps of its settled value, given only when that value lies within 10 ps of one period), ripple_ps, locked_cycles and trim_code. The code is read at the trim nodes and compared with the logic's own log. This run solves at reltol 1e-3, as the records do.
+2. The strobe run: from the searched vctl and code, the line drives the real strobe gates and switches with run high for ten cycles. The 16 closing edges of the switch NMOS gates in the last period give strobe_rms_ps, and the line's delay over the last three cycles gives strobe_settle_error_ps.
+3. At the corners only, the hold run: the line locks on the searched code, the clock is gated for 8.2 us with hold high, and it restarts for 40 cycles. It prints the control-voltage change over the hold, relock_cycles (cycles until the delay stays within 2 ps of its settled value) and grid_relock_cycles (cycles until it stays within 10 ps of one period).
 
-The lock deck loads each tap with 20 fF of cparasitic, not with the strobe gates themselves. With the strobe level and the array on the taps, one lock run took 1374 CPU s at tt (against about 200 s), because their 600 devices switch every cycle, so that load stays an estimate and is listed in the pending list.
+The lock deck loads each tap with 20 fF of cparasitic, not with the strobe gates themselves. At tt and vctl = 0.6297 V one edge through the line took 4.165 ns with the estimate and 4.158 ns with the strobe level and the array's schematic on the taps (a plain line deck of each, 11 and 51 CPU s).
 
-The pump bench (`bench/pump_charge.sp`) drives both detector inputs from one clock through equal drivers, holds vctl with a source at 0.5 to 0.9 V, and integrates the current into vctl over one compared cycle. It prints the charge during the reset overlap (q_overlap_fc), the charge after the switches open (q_after_fc) and their sum (q_net_fc), which is the pump's static offset in charge. About 13 ps of settled line delay go with each fC. At tt the sum stays within -0.32 to -0.08 fC from 0.5 to 0.8 V, from overlap and tail charges of 3.6 to 8.9 fC that nearly cancel, and it reaches -2.6 fC at 0.9 V (pump_charge, tt).
+The trim bench (`bench/trim.sp`) drives the detector's two inputs from one clock through a delay_stage each, at the corner's lock level of vctl, steps the code from 0 to 63, and prints the reference path's delay against the feedback path's at codes 0, 32 and 63, and the largest, smallest and mean step. The arbiter bench (`bench/arbiter.sp`) steps the skew of tap16 against tap0 in 0.5 ps steps and prints the skew at which late changes (null_ps).
 
-The hold bench (`bench/pump_hold.sp`) runs the pump and detector for four cycles at zero phase error from the corner's lock level (0.74, 0.63 and 0.57 V at slow, tt and fast), gates the clock, and holds vctl on its capacitor with the 16 stages on it for 8.2 us. It prints the change of vctl and each current into vctl averaged over the hold: the reset device, the up and down sources, and the gate leakage of the replica and the 32 starving devices. At fast the up source carries 13.6 nA (its open 8 um switch), the down source -2.9 nA and the starving gates -3.4 nA of gate tunnelling, so vctl rises 28 mV; at tt and slow it falls 4.2 and 2.9 mV, mostly from the down source node settling toward vctl and the gate leakage. The reset device is a stack of two with its middle node held at vss out of reset, which cut its 8.6 nA at fast to 0.13 nA (pump_hold, fast).
+The pump bench (`bench/pump_charge.sp`) drives both detector inputs from one clock through equal drivers, holds vctl with a source at 0.5 to 0.9 V, and integrates the current into vctl over one compared cycle. The hold bench (`bench/pump_hold.sp`) runs the pump and detector for four cycles at zero phase error from the corner's lock level, gates the clock, and holds vctl on its capacitor with the stages on it for 8.2 us, printing each current into vctl.
 
 ## Design failures
 
@@ -50,13 +48,13 @@ The hold bench (`bench/pump_hold.sp`) runs the pump and detector for four cycles
 |---|---|---|
 | The first line bench ran for over 10 minutes without ending. | Its `.control` loop used a vector `vdd` that did not exist, so every measure failed and the loop never advanced. | The bench was replaced by the command bench above. |
 | The first loop overshot by 457 ps and rang for about 100 ns. | Both starving gates were driven through bias mirrors from small diodes, which lagged vctl by several cycles and made the loop second order. | NMOS-only starving with vctl on the gates directly. |
-| The first line reached only 3.9 ns minimum delay at slow. | The V-to-I limited the current at slow. | The starving NMOS is the V-to-I; the slow minimum is now 2.9 ns. |
+| The first line reached only 3.9 ns minimum delay at slow. | The V-to-I limited the current at slow. | The starving NMOS is the V-to-I. |
 | The first loop settled 65 ps short of one period. | At lock vctl sat near 0.5 V, where the pump's cascodes and dump follower had no headroom. | New pump; lock now sits at 0.57 to 0.74 V. |
 | A steered pump with 1 um switches gave 2.4 fC per cycle of net up charge, a 33 ps offset. | The switches dropped 0.3 to 0.4 V and the dump follower could not hold the dump node. | Switching moved to the sources of the current devices. |
-| The source-switched pump was 26 % stronger down than up at slow, about 50 ps of offset. | The down source was a diode on vctl while the up source mirrored a replica whose drain fell into triode at high current. | Both currents now come from one mirror of a cascoded replica. |
-| Widening the up mirror to 24 um raised the offset to 65 ps. | The tail charge of the PMOS source node grew with its gate area. | Back to 8 um, with a 15 fF capacitor on the NMOS source node so both tail charges match. |
-| With 8 um and 15 fF the settled delay was 7 to 15 ps long at slow and 55 ps long at slow and 85 C, and 10 to 18 ps short at fast. | At slow and 85 C the loop locks at 0.78 V, where the up source and its 4 um switch run out of headroom on 1.08 V; at fast the tail charges no longer cancel. | 16 um mirror, 8 um up switch and 26 fF on the NMOS source node. Slow at -40 C now settles within 2 ps, but fast settles 12 to 34 ps short and slow at 85 C 28 ps long, so the lock row stays open (see the pending list). |
-| A fifth pump, built on current steering, settled 14.9 ps short at tt and 85 C and corrected only 0.087 of the error per cycle, with 6.3 ps of ripple (dll, tt 85 C); its net charge per cycle at zero phase error was +0.4 fC at tt, -0.66 to -7.0 fC at slow and -2.8 fC at fast (pump_charge). Each current was steered by transmission gates to vctl or to an idle node held by a unity-gain buffer, and the up current was matched to the down current at the actual vctl by a replica branch and an amplifier. | The matching amplifier slewed its 2 pF gate node on 12 uA tails, so the up current lagged every move of vctl for tens of cycles; the idle buffer's offset moved by 28 mV over the control range, and each switch moved about 0.1 fC per mV; above 0.8 V at slow the up source ran out of headroom; the detector's reset pulse stayed at 150 to 330 ps. | Not used. The channel keeps the source-switched pump, and the lock row stays open. |
-| A sixth pump kept the steering and fed its up source from a second copy of the down sink, trimmed by the replica amplifier, with a two-stage idle buffer (offset under 3.5 mV) and a clear taken from the set nodes (reset pulse 98 to 224 ps). It settled -34.7 and -20.7 ps at tt (-40 and 85 C), -9.4 and +12.6 ps at slow, +16.4 and +18.3 ps at fast (dll, each point, no mismatch samples), within 10 ps at one point only, and each dll run took 750 to 909 CPU s. | The steering transmission gates conduct only in the slow tails of their gate swings, and the up and down source nodes sit 50 to 70 mV either side of vctl, so the two currents switch at different instants; the net charge at zero phase error stays at -3.7 to +2.2 fC over the control range at tt (pump_charge, tt). | Not used. Steering whose switching instant is set by complementary gates crossing, not by thresholds near the rails, is the next step. |
-| Stacking the up and down source switches (each with its middle node parked at the far rail while off) cut the fast hold drift to -11 mV (pump_hold, fast), but moved the net charge per cycle at zero phase error at tt, -0.08 to -2.6 fC over 0.5 to 0.9 V, to +0.95 to -3.5 fC, and to +2.6 to +5.5 fC or -0.2 to -7.3 fC with the added devices driven by local inverters or widened (pump_charge, tt). | The added gates load upb and dn, which moves the detector's clear and the pulse widths by 8 to 22 ps, the parked middle node shares charge with the source node at each pulse, and the extra drop takes the up source's headroom at high vctl. | Not used; only the reset device is stacked. The up switch's leakage and the gate tunnelling of the starving devices remain. |
-| The hold deck's control voltage fell about 90 mV as the clock was gated (fast, 85 C, a plain ngspice run of the dll bench's hold deck), so its hold figures (68 mV at fast, 85 C) and relock counts started from an unlocked line. | The deck raised hold 7 ns after the last reference edge, after the line's last edge had reached the detector with no partner, and the down pulse ran for 3 ns. | hold now rises in the low phase after the last reference edge, as in strobe_control; the same run then held 0.564 V at the gate against 0.568 V at lock and drifted 29 mV over the hold. |
+| The source-switched pump was 26 % stronger down than up at slow, about 50 ps of offset. | The down source was a diode on vctl while the up source mirrored a replica whose drain fell into triode at high current. | Both currents come from one mirror of a cascoded replica. |
+| Widening the up mirror to 24 um raised the offset to 65 ps. | The tail charge of the PMOS source node grew with its gate area. | Back to 8 um, with a capacitor on the NMOS source node so both tail charges match. |
+| With the source-switched pump the settled delay was 14 to 34 ps off one period at fast, at tt -40 C, at slow 85 C and in two of five mismatch samples (dll, sign-off run of the earlier design). | The detector saw tap16's starved 91 ps edge against tap0's 32 ps buffered edge, about 18 ps at fast and -40 C, and the pump's tail charges cancel only at typical, about 18 ps more. Five more pumps (steered, replica-matched, stacked switches) did not remove the second cause at every corner. | Stage 0 forms tap0, and the trim and the arbiter set the settled point, so the pump's balance no longer does. |
+| With stage 0 and the arbiter on the taps, the strobe rms was 14.6 ps at tt and 85 C (dll bench, tt, `signoff sim`), against 2.4 ps before. | The detector's trimmed inputs (11 to 13 fF) and the arbiter's matched inputs together slowed tap0 and tap16 to 150 ps edges against 93 ps on the other taps, so tap15 to tap16 took 284 ps and the cell that closes on tap0 closed 58 ps off the grid. | tap_buffer on the two compared taps, and an unloaded tap_buffer on every other tap. The same point then gave 0.90 ps. |
+| Parking the up source's gate alone, through a transmission gate from vbp, moved the net charge per cycle at the lock point at tt from -0.30 to -6.8 fC (2 um gates) and -2.3 fC (8 um gates) (charge deck of the lock search, tt). | The source's gate then sits behind the switch's resistance, so the source node's step at each pulse can move it; the gate itself was not probed. | Both sources are parked from vbp and the replica instead; the same deck gave -0.43 fC. |
+| Stacking the up and down source switches (each with its middle node parked at the far rail while off) cut the fast hold drift to -11 mV (pump_hold, fast), but moved the net charge per cycle at zero phase error at tt by up to 3 fC (pump_charge, tt). | The added gates load upb and dn and the parked middle node shares charge with the source node at each pulse. | Not used. |
+| The hold deck's control voltage fell about 90 mV as the clock was gated (fast, 85 C), so its hold figures started from an unlocked line. | The deck raised hold 7 ns after the last reference edge, after the line's last edge had reached the detector with no partner. | hold rises in the low phase after the last reference edge, as in strobe_control. |

@@ -8,7 +8,7 @@ The enable of cell k is a latch with run as its data, transparent while tap k-2 
 
 The switch NMOS gate is driven from a bootstrapped node. While the window is closed, boost is precharged to vdd and ng is held at ground. When the window opens, pg (the NAND output, which is also the PMOS switch gate) falls, boost drives ng through a PMOS whose n-well sits on boost, and two gate delays later a 19 fF kick capacitor lifts boost and ng to 1.20 to 1.26 vdd. At the close, pg rises and turns the PMOS switch off, and one stage later the NMOS gate falls; the kick is released after ng is low, so the precharge device is already on when boost is pulled down.
 
-strobe_control holds the run latch (set by an arm pulse, cleared by a trigger pulse or rst_n), drives the run line to the 16 enable latches, gates the reference clock on its low phase with a latch and an AND, and holds the phase detector while the clock is gated. The 16 enable-latch outputs are captured when stop_late rises, three locked stage delays after run falls. The strobe level inverts run at the far end of the run line and passes the stop through three delay_stage cells on vctl as a rising edge, the edge that the line locks, and each of those stages carries a dummy strobe_gate and 8 fF of wire, as a tap does. The capture therefore follows the line, not the corner: it comes about 0.9 ns after the stop at every corner, once every transparent enable has fallen (about 0.15 ns) and well before the newest enable is released (1.75 ns at the earliest). The logic encodes the captured word: the newest cell is the one whose enable is high while the next cell's is low.
+strobe_control holds the run latch (set by an arm pulse only while the logic's arm_ready is high, cleared by a trigger pulse, rst_n or dll_rst), drives the run line to the 16 enable latches, gates the reference clock on its low phase with a latch and an AND, and holds the phase detector while the clock is gated. The 16 enable-latch outputs are captured when stop_late rises, three locked stage delays after run falls. The strobe level inverts run at the far end of the run line and passes the stop through three delay_stage cells on vctl as a rising edge, the edge that the line locks, and each of those stages carries a dummy strobe_gate and 8 fF of wire, as a tap does. The capture therefore follows the line, not the corner: it comes about 0.9 ns after the stop at every corner, once every transparent enable has fallen (about 0.15 ns) and well before the newest enable is released (1.75 ns at the earliest). The logic encodes the captured word: the newest cell is the one whose enable is high while the next cell's is low.
 
 | Port (strobe_gate) | Function |
 |---|---|
@@ -22,7 +22,8 @@ strobe_control holds the run latch (set by an arm pulse, cleared by a trigger pu
 | Port (strobe_control) | Function |
 |---|---|
 | arm, trigger | rising edges set and clear run |
-| rst_n | clears run |
+| arm_ready | from the logic; arm sets run only while it is high, so an arm before lock, during the stop or during a conversion is ignored |
+| rst_n, dll_rst | clear run |
 | clk_ref, line_en | reference clock and the logic's gate enable |
 | en0 to en15 | enable-latch outputs |
 | run | run line to the enable latches and the logic |
@@ -31,7 +32,7 @@ strobe_control holds the run latch (set by an arm pulse, cleared by a trigger pu
 | captured0 to captured15 | enable word captured about 0.9 ns after the stop |
 | stop_late | the stop after three locked stage delays, from the strobe level |
 
-Each tap drives three strobe_gate inputs (open, close, latch), and tap 16 drives those of a dummy strobe_gate, so every tap of the line carries the same load.
+Each tap drives three strobe_gate inputs (open, close, latch), and tap 16 drives those of a dummy strobe_gate, so every tap of the line carries the same load. Inside the line every tap also drives one stage input and one tap_buffer input (notes on the delay-locked line).
 
 ## Boosted gate
 
