@@ -2,6 +2,8 @@
 
 presto-strobe is one 4 GS/s channel of a switched-capacitor waveform recorder in IHP SG13G2, for the embedded reflectometer of an optical line terminal. It stores 16 samples of its input on a 250 ps grid set by a delay-locked line, stops on a trigger, and converts all 16 cells at once, one comparator per cell against a shared ramp, while a 12-bit Gray count runs (parallel Wilkinson conversion). The circuit is SPICE of sg13_lv devices, cap_cmim and rppd, and the conversion control is SystemVerilog that runs inside ngspice through d_cosim.
 
+The line is put on the grid by design: stage 0, a stage of the line, forms tap0, so the two compared edges have one shape; a 6-bit trim delays the phase detector's reference input, and the logic searches the code from a line arbiter's decisions after dll_rst, then raises locked. The channel takes arm only while the logic is idle and locked.
+
 What sets the channel apart is its strobe. Every window opens on tap k and closes on the rising edge of tap k+4, each cell's enable is a latch that holds while tap k-2 is high, and the trigger-cell index is encoded from those very enable latches, captured three locked stage delays after the stop. A trigger at any instant therefore leaves 16 whole samples on the grid, and the index names the newest of them.
 
 ## Block diagram
@@ -9,16 +11,16 @@ What sets the channel apart is its strobe. Every window opens on tap k and close
 ```
  vin --> input_buffer --> bus --> sca_array (16 x switch + 150 fF) --> comparator x16 --> cmp[15:0] --+
                                       ^ ng/pg[15:0]                        ^ ramp                    |
- clk_ref -> strobe_control -> dll (16 x delay_stage) -> taps -> strobe_gate x16                       v
-            run latch,          ^ vctl      | tap16                       ramp_gen <-- conversion_control (SV)
-            clock gate,    charge_pump <- phase_detector <- tap0          range10      Gray counter, capture,
-            enable capture ----------------------------------------------------------> trigger cell, readout
+ clk_ref -> strobe_control -> dll (stage 0 + 16 x delay_stage) -> taps -> strobe_gate x16             v
+            run latch,          ^ vctl     | tap0, tap16 (tap_buffer)     ramp_gen <-- conversion_control (SV)
+            clock gate,    charge_pump <- phase_detector <- trim[5:0] <--------------- trim search, Gray counter,
+            enable capture      line_arbiter -- late -----------------------------> capture, trigger cell, readout
  iref --> bias_gen --> input_buffer, comparators, ramp_gen          clk_cnt, trigger, rd_addr --> rd_code
 ```
 
 ## Results
 
-Every block is simulated from its schematic with junction areas and estimated wire loads (cparasitic), except the cell array, which is drawn and simulated from its capacitance extraction in every bench. The Python model in `model/` gives the model rows (see doc/model.md). Each figure below comes from one `signoff run signoff/presto_strobe.toml` made before the last commit (the sign-off run) on the named bench; CI repeats that run on a clean clone, and the datasheet lists every corner and the CPU time of each run.
+Every block is simulated from its schematic with junction areas and estimated wire loads (cparasitic), except the cell array, which is drawn and simulated from its capacitance extraction in every bench. The Python model in `model/` gives the model rows (see doc/model.md). Each figure below comes from one `signoff run signoff/presto_strobe.toml` of the design before stage 0, the trim and the arbiter (the earlier sign-off run) on the named bench; the line's figures of this design are in the notes on the delay-locked line, and the datasheet lists every corner and the CPU time of each run.
 
 | Figure | Value | Limit | Corner | Source | Run |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 presto-strobe is one channel of a switched-capacitor waveform recorder for the embedded reflectometer of an optical line terminal. It stores 16 samples of a 0.30 V input span on a 250 ps grid, stops on a trigger, and converts all 16 cells at once to 8 or 10 bits, one comparator per cell against a shared ramp while a 12-bit Gray count runs (parallel Wilkinson conversion). The channel is built from sg13_lv devices, cap_cmim and rppd of IHP SG13G2, and its conversion control is synthesisable SystemVerilog.
 
-Every figure on this page names the run that made it. "Sign-off run" means one `signoff run signoff/presto_strobe.toml` of the channel as committed here, made on the project's machine before the commit, with the named bench and corner; you repeat one bench with `signoff sim signoff/presto_strobe.toml BENCH --corner CORNER`. Each block is simulated from its schematic with junction areas and estimated wire loads (cparasitic), except the cell array, which is drawn and simulated from its capacitance extraction in every bench. Rows of the model are computed by the Python model in `model/` from block simulations at the same corner.
+Every figure on this page names the run that made it. The rows below come from the sign-off run of the design before stage 0, the trim and the arbiter were added; the line's own figures of this design are in the notes on the delay-locked line. "Sign-off run" means one `signoff run signoff/presto_strobe.toml` of the channel as committed here, made on the project's machine before the commit, with the named bench and corner; you repeat one bench with `signoff sim signoff/presto_strobe.toml BENCH --corner CORNER`. Each block is simulated from its schematic with junction areas and estimated wire loads (cparasitic), except the cell array, which is drawn and simulated from its capacitance extraction in every bench. Rows of the model are computed by the Python model in `model/` from block simulations at the same corner.
 
 ## Design
 
