@@ -7,7 +7,8 @@ from stimuli import (ADDRESS_SLOT_NS, COUNT_PERIOD_NS, EDGE_NS, PERIOD_NS, TAPS,
 
 # The logic's output reaches its analog node through d_cosim's 10 ps and the bridge's 50 ps edge
 LOGIC_LAG_NS = 0.1
-LOCK_CYCLES = 3
+# Closed-loop cycles before arm: from the open-loop state at slow, a strobe run's line ran 7 to 12 ps long over its cycles 2 to 6
+LOCK_CYCLES = 8
 RECORD_TURNS = 4
 # The top of the span converts in up to 1.35 us at fast
 CONVERSION_NS = 1450.0

@@ -2,15 +2,15 @@
 
 ## How a record runs
 
-The linearity, pedestal, pulse and power benches are command benches (`scripts/channel_bench.py`, with the ngspice runs in `scripts/spice_run.py`, the sources in `scripts/stimuli.py`, the locked-state search in `scripts/lock_search.py` and the record deck and its readout in `scripts/record.py`). Each first finds the locked state open loop (notes on the delay-locked line): the control voltage for one period of line delay on the line alone, then the trim code at which the pump's net charge over one compared cycle is nearest zero. Then the whole channel (spice/channel.sp) starts from that voltage with the run latch cleared, the logic starts locked on that code, and the record runs:
+The linearity, pedestal, pulse and power benches are command benches (`scripts/channel_bench.py`, with the ngspice runs in `scripts/spice_run.py`, the sources in `scripts/stimuli.py`, the locked-state search in `scripts/lock_search.py` and the record deck and its readout in `scripts/record.py`). Each first finds the locked state open loop (notes on the delay-locked line): the control voltage for one period of line delay on the line alone, then the trim code at which the pump's net charge over one compared cycle is nearest zero. Then the whole channel (spice/channel.sp) starts from that voltage with the run latch cleared, the logic starts locked on that code, and the record runs eight closed-loop cycles before arm, so the line has left its start behind (a record at slow with three cycles gave 3.24 LSB of INL, see Design failures):
 
 | Time | Event |
 |---|---|
 | 0 to 3 ns | rst_n low, the logic resets and raises line_en |
 | 1 ns | reference clock starts, through 50 ohm with 50 ps edges |
-| 14 ns | arm, after three closed-loop cycles |
-| 30 ns | trigger, after four turns |
-| 50 ns | the bench stops its reference clock |
+| 34 ns | arm, after eight closed-loop cycles |
+| 50 ns | trigger, after four turns |
+| 70 ns | the bench stops its reference clock |
 | trigger + 1.45 us | readout: one slot of cell 1, then the 16 codes, 2 ns a cell |
 
 The logic waits one count after it sees run fall, gates the clock, raises conv_en, waits 112 counts (224 ns) for the comparator tail line to settle, and then starts the ramp and the Gray count on one edge. done rises when all 16 cells have latched, and line_en rises with it, so the line relocks on its held code while idle. After a conversion a record is valid only if RELOCK_CYCLES + 4 reference cycles had passed from that restart to the stop. Every record checks that locked had risen before arm and that the trim nodes held the locked code, and fails otherwise, because the run latch ignores an arm before locked.
@@ -37,6 +37,7 @@ The pulse bench takes a flat record at the span's bottom, then places a 300 ps (
 
 | Failure | Cause | Fix |
 |---|---|---|
+| With stage 0, the trim and the arbiter, the linearity bench gave 3.24 LSB at slow (1.81 at tt, 1.26 at fast), against 2.07 before (CI run of commit f5c692d, stopped before its end). | The record armed three cycles after its start from the open-loop state, while the line still ran long: a strobe run from the same state at slow ran 7 to 12 ps long over its cycles 2 to 6 and settled 5.6 ps long, and the cells that close on the next period's taps then sit off the others, 13 ps at the cell that closes on tap0 (the 237 ps step among the flat record's instants). Measuring the bisection on the line's third edge gave the same control voltage and code, so the start itself is not off. | Eight closed-loop cycles before arm: 2.50 LSB at slow (`signoff sim signoff/presto_strobe.toml linearity --corner slow`, 1910 CPU s). |
 | The channel's logic never raised line_en. | The operating point fell back to a transient one, and the counter clock's event source then gave no events. | Every node of a record deck carries 100 Gohm to ground, and the operating point converges. |
 | A linearity record was 2.5 LSB off on its oldest cell. | The input ramp began at the oldest instant, so the follower was still rounding its corner there. | The ramp begins 1 ns early. |
 | One mismatch sample of the pedestal bench found no operating point. | With 1 Tohm on every node the held cells and the strobe did not converge. | 100 Gohm, which moves a held cell by under 0.1 mV over a conversion. |

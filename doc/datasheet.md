@@ -10,23 +10,25 @@ Every figure on this page names the run that made it. The rows below come from t
 |---|---|
 | input_buffer | NMOS source follower, 2 mA while recording, from the pin onto the bus; its sink gate is filtered by rppd and held by 4 pF of cap_cmim and about 250 pF of NMOS gate, so a step at the pin does not move the sink current. While converting its drain is cut and a clamp holds the bus at mid-span. |
 | sca_array | 16 transmission gates (7 um NMOS with a boosted gate, 1 um PMOS) onto 150 fF cap_cmim, a dummy cell at each end, the bus on TopMetal2. Drawn (234 um by 27 um). |
-| dll | 16 current-starved delay stages locked to one 4 ns period of the 250 MHz reference by a phase detector and a charge pump; the control voltage vctl drives the starving gates directly. |
+| dll | stage 0 and 16 current-starved delay stages locked to one 4 ns period of the 250 MHz reference by a phase detector and a charge pump; the control voltage vctl drives the starving gates directly. A 6-bit trim on the detector's reference input, set by the logic from the line arbiter's decisions, puts the settled line on the grid. |
+| line_arbiter | decides each cycle whether tap16 rose before or after the next tap0, on matched inputs, and holds the decision for the logic. |
+| tap_buffer | buffers tap0 and tap16 into the detector and the arbiter; an unloaded copy on every other tap keeps the taps' loads equal. |
 | strobe_gate | per cell: an enable latch on run (transparent while tap k-2 is low), the window tap k and not tap k+4, and a bootstrapped switch drive. |
-| strobe_control | the run latch (set by arm, cleared by trigger), a glitch-free gate of the reference clock, and the capture of the 16 enable latches three locked stage delays after the stop. |
+| strobe_control | the run latch (set by arm while the logic's arm_ready is high, cleared by trigger, rst_n or dll_rst), a glitch-free gate of the reference clock, and the capture of the 16 enable latches three locked stage delays after the stop. |
 | comparator | per cell: PMOS pair with an NMOS mirror load, a common-source stage and an inverter, biased only while converting. |
 | ramp_gen | cascoded PMOS current units charging 1.73 pF from ground: four units for the 8-bit slope, one for the 10-bit slope. |
 | bias_gen | mirrors the 10 uA reference into the buffer, comparator and ramp branches. |
-| conversion_control | the sequencer, the 12-bit Gray counter on clk_cnt, one 12-bit capture register per cell clocked by its comparator, the trigger-cell encoder and the readout multiplexer. |
+| conversion_control | the line's trim search on clk_line, the sequencer, the 12-bit Gray counter on clk_cnt, one 12-bit capture register per cell clocked by its comparator, the trigger-cell encoder and the readout multiplexer. |
 
 ## Operation
 
-1. Hold dll_rst high for at least 10 ns after power-up, then release it. The line locks from its minimum delay in 13 to 20 reference cycles where a lock figure exists (see Specification rows).
-2. Pull rst_n low and release it while clk_cnt and clk_line are quiet (the logic's reset is not synchronised). The logic raises line_en, and the reference clock passes into the line.
-3. Raise arm. The cells record continuously, each tracking for four taps (1 ns) and holding when tap k+4 rises.
+1. Pull rst_n low and hold dll_rst high for at least 10 ns after power-up, then release both. Both resets are released inside the logic through synchronisers. The logic raises line_en, the reference clock passes into the line, and the line acquires from its minimum delay.
+2. The logic searches the trim code and raises locked 98 reference cycles after the later reset is released; the line is then within 5 ps of one period at every corner (notes on the delay-locked line).
+3. Raise arm, for at least 2 ns. An arm before locked, during the stop or during a conversion is ignored. The cells record continuously, each tracking for four taps (1 ns) and holding when tap k+4 rises.
 4. Raise trigger. The record stops on the grid: every cell holds its last sample, and the cell written last is captured as the trigger cell. The logic waits one count, gates the reference clock, raises conv_en, waits 112 counts (224 ns) for the comparator bias to settle, and starts the ramp and the Gray count on one counter edge.
 5. Each comparator's edge latches the Gray count into its cell's register. done rises when all 16 cells have latched or the count ends: 1.1 us at typical for the 8-bit range (power bench, conversion_ns), 1.35 us for the top of the span at fast (linearity bench, the ramp record), over the plan's 1.3 us, and up to 5.2 us at the 10-bit range.
 6. Read the 16 codes: set rd_addr and read rd_code (binary) after at least 4 ns (the routed readout takes up to 2.85 ns at the slow Liberty corner). trig_cell names the newest cell; the oldest sample is the cell after it.
-7. After done, line_en rises and the line relocks. A record is valid only if 44 reference cycles (RELOCK_CYCLES 40 plus four turns) have passed after line_en rose when the trigger comes; the held control voltage drifts during a conversion (up to 29 mV at fast and 85 C), and the line relocks in 3 to 11 cycles (dll, every corner).
+7. After done, line_en rises and the line relocks on its held trim code. A record is valid only if 44 reference cycles (RELOCK_CYCLES 40 plus four turns) have passed from that restart when the trigger comes; the held control voltage drifts by up to 4.7 mV during an 8.2 us hold, and the line relocks to within 10 ps of one period in 2 to 9 cycles (dll bench hold runs, notes on the delay-locked line). While idle and locked the logic moves the trim code by one step when nearly all of 64 decisions of the arbiter agree.
 
 Subtract each cell's code in a flat record at the same range and corner (pedestal correction) before you use the codes.
 
@@ -51,8 +53,8 @@ Subtract each cell's code in a flat record at the same range and corner (pedesta
 | iref | analog in | 10 uA reference current |
 | clk_ref | in | 250 MHz reference of the line |
 | clk_cnt | in | 500 MHz counter clock, used only by the logic |
-| dll_rst | in | high holds the line at minimum delay |
-| rst_n | in | low resets the logic and clears run |
+| dll_rst | in | high holds the line at minimum delay, clears run, abandons a conversion and restarts the trim search |
+| rst_n | in | low resets the logic, clears run and restarts the trim search |
 | arm | in | rising edge starts a record |
 | trigger | in | rising edge stops the record |
 | range10 | in | 0 selects the 8-bit slope, 1 the 10-bit slope; static during a conversion |
@@ -61,6 +63,7 @@ Subtract each cell's code in a flat record at the same range and corner (pedesta
 | trig_cell[3:0] | out | newest cell of the record |
 | valid | out | every cell was written since arm, and the line had relocked |
 | done | out | conversion finished |
+| locked | out | the trim search has ended since the last reset; arm only after it rises |
 
 ### Registers and parameters of the logic
 
@@ -71,7 +74,10 @@ Subtract each cell's code in a flat record at the same range and corner (pedesta
 | trig_cell | 4 bits | encoded from the captured enable word: the cell whose enable is high while the next one's is low |
 | STOP_CYCLES | 1 | counts between the stop and the clock gate, for the last window to close |
 | SETTLE_CYCLES | 112 | counts between conv_en and the ramp start |
-| RELOCK_CYCLES | 40 | reference cycles after line_en before a record can be valid, plus four turns |
+| RELOCK_CYCLES | 40 | reference cycles after the restart at done before a record can be valid, plus four turns |
+| trim | 6 bits | the detector's reference delay, about 1.5 ps a code; 32 after reset |
+| ACQUIRE_CYCLES, WAIT_BIT4 to WAIT_BIT0, VOTES | 32; 19, 16, 13, 10, 6; 3 | the search's waits in reference cycles and the samples of late behind each bit |
+| TRACK_CYCLES, TRACK_DOWN, TRACK_UP | 64, 56, 8 | the tracking window and its thresholds |
 
 ## Specification rows
 

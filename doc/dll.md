@@ -42,6 +42,22 @@ The trim bench (`bench/trim.sp`) drives the detector's two inputs from one clock
 
 The pump bench (`bench/pump_charge.sp`) drives both detector inputs from one clock through equal drivers, holds vctl with a source at 0.5 to 0.9 V, and integrates the current into vctl over one compared cycle. The hold bench (`bench/pump_hold.sp`) runs the pump and detector for four cycles at zero phase error from the corner's lock level, gates the clock, and holds vctl on its capacitor with the stages on it for 8.2 us, printing each current into vctl.
 
+## Results
+
+The tt rows come from `signoff sim signoff/presto_strobe.toml dll --corner tt` (commit 4523c87's design, extracted array in the strobe run; the hold run at -40 C was stopped before it ended). The slow and fast rows come from `scripts/dll_bench.py` run by hand in a folder of its own with signoff's header of that corner and the array's schematic in place of its extraction; at slow and -40 C the strobe and hold runs were run again from the searched state after the strobe run's measure window was widened (it had missed one closing edge that fell on the window's end). The CI run of the committed design repeats all of them.
+
+| Point | settle_error_ps | lock_cycles | ripple_ps | trim code | vctl (V) | strobe_rms_ps | strobe_settle_error_ps | hold change (mV) | relock, grid relock (cycles) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | -0.75 | 92 | 1.21 | 33 | 0.632 | 0.93 | 1.27 | not run | not run | |
+| tt, 85 C | -0.79 | 98 | 1.56 | 24 | 0.654 | 0.86 | 2.33 | -3.13 | 7, 4 | 1190 |
+| slow, -40 C | -3.31 | 98 | 0.73 | 28 | 0.764 | 0.58 | 0.22 | -1.18 | 7, 2 | 615 search, 551 strobe and hold |
+| slow, 85 C | +1.58 | 84 | 0.58 | 6 | 0.860 | 1.08 | -3.62 | -3.98 | 17, 9 | 1010 |
+| fast, -40 C | -1.24 | 69 | 1.48 | 43 | 0.561 | 0.86 | 0.93 | -4.68 | 5, 3 | 1540 |
+| fast, 85 C | -1.35 | 85 | 1.06 | 31 | 0.579 | 0.60 | 0.40 | -4.37 | 6, 4 | 1350 |
+| tt, samples 1 to 5 | +0.57, -0.25, +0.74, -1.45, -4.06 | 96, 90, 92, 92, 99 | 1.04 to 1.67 | 24, 25, 31, 27, 32 | 0.641 | 7.25, 6.58, 4.96, 5.68, 5.98 | -10.5, -7.9, +1.7, -1.9, -2.6 | | | 911 to 923 |
+
+Every point settles within 5 ps of one period, so the lock row has a figure everywhere: 69 to 99 cycles from dll_rst, against 200. The hold's drift fell from 29 mV at fast and 85 C (earlier design) to at most 4.7 mV once both current sources are parked while held. The code sits at 6 of 63 at slow and 85 C, where the pump's up source has the least headroom (vctl 0.86 V on 1.08 V), so that corner has the least trim range left (about 10 ps). In the mismatch samples the strobe run, which has the real strobe gates on the taps and runs ten cycles, ends up to 10.5 ps away from the search run's settled delay; why the samples differ there while the corners agree within 4 ps has not been examined. The strobe rms stays at 5.0 to 7.3 ps.
+
 ## Design failures
 
 | Failure | Cause | Fix |
