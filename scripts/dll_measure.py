@@ -77,12 +77,8 @@ def read_pair(path):
     return time, values
 
 
-def relock(time, reference, feedback, restart_time, window=RELOCK_WINDOW):
-    """Cycles after a restart until the line delay stays within the window of its settled value, and
-    until it stays within the lock window of one period (None when it settles outside that window).
-
-    The line holds no edge while the clock is gated, so the n-th feedback edge after the restart
-    belongs to the n-th reference edge after it, however far off the line restarts."""
+def pair_edges(time, reference, feedback):
+    """Rising edges of the reference and feedback taps at their common mid level."""
     high = max(np.max(reference), np.max(feedback))
     low = min(np.min(reference), np.min(feedback))
     if high - low < 0.5:
@@ -90,6 +86,16 @@ def relock(time, reference, feedback, restart_time, window=RELOCK_WINDOW):
     level = (high + low) / 2
     ref = rising_crossings(time, reference, level)
     fb = rising_crossings(time, feedback, level)
+    return ref, fb
+
+
+def relock(time, reference, feedback, restart_time, window=RELOCK_WINDOW):
+    """Cycles after a restart until the line delay stays within the window of its settled value, and
+    until it stays within the lock window of one period (None when it settles outside that window).
+
+    The line holds no edge while the clock is gated, so the n-th feedback edge after the restart
+    belongs to the n-th reference edge after it, however far off the line restarts."""
+    ref, fb = pair_edges(time, reference, feedback)
     ref = ref[ref >= restart_time]
     fb = fb[fb >= restart_time]
     count = min(len(ref), len(fb))
@@ -122,13 +128,7 @@ def relock(time, reference, feedback, restart_time, window=RELOCK_WINDOW):
 def paired_delays(time, reference, feedback):
     """Line delay of each cycle of a run that starts with an empty line: the n-th feedback edge
     belongs to the n-th reference edge."""
-    high = max(np.max(reference), np.max(feedback))
-    low = min(np.min(reference), np.min(feedback))
-    if high - low < 0.5:
-        raise MeasureError("taps do not toggle")
-    level = (high + low) / 2
-    ref = rising_crossings(time, reference, level)
-    fb = rising_crossings(time, feedback, level)
+    ref, fb = pair_edges(time, reference, feedback)
     if len(fb) < 2:
         raise MeasureError("too few feedback edges")
     if len(fb) > len(ref):
