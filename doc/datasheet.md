@@ -187,20 +187,23 @@ From the sign-off run unless named.
 
 ## CPU time
 
-One ngspice thread a run, as the benches report it (cpu_s) in the sign-off run, on a machine whose 8 cores ran the whole run at once.
+One ngspice thread a run, as the benches report it (cpu_s), for the design as committed except where a run names another. The runs were `signoff sim` of one bench at one corner, the CI run of commit f5c692d (three closed-loop cycles before arm, stopped about 53 minutes in, so its benches that had ended), and the dll bench's script run by hand at slow and fast.
 
-| Bench | CPU |
-|---|---|
-| pulse (lock search and two records) | 558 s |
-| linearity (lock search, four converted records and one held record, four of them side by side) | 1300 s at tt, 1120 s at slow, 1350 s at fast |
-| pedestal (lock search and one record, each sample) | 297 to 306 s |
-| power (lock search and one ten-turn record) | 460 s |
-| early_trigger (lock search and one record) | 212 to 224 s |
-| trigger_phases (lock search and five phase runs, side by side) | 503 to 615 s |
-| model (lock search, block runs, two held records and one record, side by side) | 788 s at tt, 694 s at slow, 826 s at fast |
-| dll (lock from reset, strobe at lock, gated hold and restart) | 375 to 427 s at the corners, 254 to 273 s a mismatch sample |
-| flow (OpenROAD flow and three OpenSTA sessions) | 678 s, 770 s of wall time |
-| bandwidth, noise, ramp, hold_droop | under a CPU minute to about two each |
-| logic | 3 s |
+| Bench | CPU | Run |
+|---|---|---|
+| open-loop locked state (line bisection and trim code), inside every bench that starts locked | 191 to 319 s | pulse at tt, linearity at slow (`signoff sim`) |
+| dll, one corner point (search from dll_rst, strobe run, hold run) | 999 to 1520 s | CI run of f5c692d, all six points |
+| dll, one tt mismatch sample (search and strobe run) | 865 to 932 s | CI run of f5c692d |
+| dll search run alone (132 cycles, reltol 1e-3) | 520 to 850 s | the dll script by hand at the six points |
+| arbiter | 58 to 98 s | `signoff sim` at each corner, before the tap buffers |
+| trim | 164 to 194 s | `signoff sim` at each corner |
+| pulse (locked state and two records) | 900 s | `signoff sim`, tt, three lock cycles |
+| linearity (locked state, five records, four side by side) | 1910 s at slow | `signoff sim`, slow, eight lock cycles |
+| pedestal (locked state and one record, each sample) | 508 to 523 s | CI run of f5c692d |
+| power (locked state and one ten-turn record) | 696 s | CI run of f5c692d |
+| model (locked state, block runs, two held records and one record) | 969 to 1130 s | CI run of f5c692d |
+| early_trigger (locked state and one record) | 473 s | `signoff sim`, tt |
+| trigger_phases (locked state and five phase runs) | 921 s | `signoff sim`, tt |
+| logic | 3 s | |
 
-The spec check of the sign-off run took 2048 s (34 minutes) on 8 cores and its faults 594 s, of which the model bench at three corners with the range pin inverted takes nearly all. In that run the fault ran the bench at tt and slow side by side and at fast once slow had ended (the run folders' times). The whole run took 48 minutes. CI on a clean clone of commit 047e77e took 48.7 minutes, with the spec check at 2289 s and the faults at 562 s, and gave the same figures. It aims at 45 minutes, so the item stands in the pending list.
+The earlier design's CI took 44.5 to 48.7 minutes on 8 cores. This design's CI was not timed to its end here: the one run that got far was stopped after about 53 minutes inside its spec check (with six dll runs of the crossed corners beside it at the lowest priority), so CI's time stands in the pending list against the specification's 30 minutes.
