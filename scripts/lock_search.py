@@ -20,26 +20,32 @@ class SearchError(Exception):
     pass
 
 
-def line_deck(env, levels, vctl):
-    """The line alone, held open, with the control voltage forced."""
-    return f"""* line delay at a forced control voltage
-.include {env.header}
+def held_line(env, levels, vctl, code, clock, hold):
+    """The dll level with its control voltage forced by a source, its clock through two inverters,
+    each tap loaded by its estimated strobe load."""
+    return f""".include {env.header}
 .include {env.netlist}
 {levels}
 .option method=gear reltol=1e-4 rshunt=1e12 klu
 Vdd vdd 0 {env.vdd}
-Vclock clock_source 0 {pwl([(0.0, 0.0), (1.0, 0.0), (1.0 + EDGE_NS, env.vdd)])}
+Vclock clock_source 0 {pwl(clock)}
 Rclock clock_source clock 50
 Xdriver1 clock clock_b vdd 0 bench_inverter
 Xdriver2 clock_b clk_line vdd 0 bench_inverter
-Vhold hold 0 {env.vdd}
+Vhold hold 0 {hold}
 Vreset dll_rst 0 0
 Vcontrol vctl 0 {vctl:.5f}
-{trim_sources(env.vdd, MID_CODE)}
+{trim_sources(env.vdd, code)}
 Xline clk_line dll_rst hold trim0 trim1 trim2 trim3 trim4 trim5 {TAPS} vctl late vdd 0 dll
 {tap_loads()}
 {BENCH_INVERTER}
-.save v(tap0) v(tap16)
+"""
+
+
+def line_deck(env, levels, vctl):
+    """The line alone, held open, with the control voltage forced."""
+    return f"""* line delay at a forced control voltage
+{held_line(env, levels, vctl, MID_CODE, [(0.0, 0.0), (1.0, 0.0), (1.0 + EDGE_NS, env.vdd)], str(env.vdd))}.save v(tap0) v(tap16)
 .tran 5p 14n
 .control
 stop when v(tap16) > {0.8 * env.vdd}
@@ -64,23 +70,7 @@ def charge_deck(env, levels, vctl, code):
                   (time_ns + PERIOD_NS / 2, env.vdd), (time_ns + PERIOD_NS / 2 + EDGE_NS, 0.0)]
         time_ns += PERIOD_NS
     return f"""* pump charge at trim code {code}
-.include {env.header}
-.include {env.netlist}
-{levels}
-.option method=gear reltol=1e-4 rshunt=1e12 klu
-Vdd vdd 0 {env.vdd}
-Vclock clock_source 0 {pwl([(0.0, 0.0)] + clock)}
-Rclock clock_source clock 50
-Xdriver1 clock clock_b vdd 0 bench_inverter
-Xdriver2 clock_b clk_line vdd 0 bench_inverter
-Vhold hold 0 {pwl([(0.0, env.vdd), (CHARGE_HOLD_NS, env.vdd), (CHARGE_HOLD_NS + EDGE_NS, 0.0)])}
-Vreset dll_rst 0 0
-Vcontrol vctl 0 {vctl:.5f}
-{trim_sources(env.vdd, code)}
-Xline clk_line dll_rst hold trim0 trim1 trim2 trim3 trim4 trim5 {TAPS} vctl late vdd 0 dll
-{tap_loads()}
-{BENCH_INVERTER}
-.save v(tap0) v(tap16) i(vcontrol)
+{held_line(env, levels, vctl, code, [(0.0, 0.0)] + clock, pwl([(0.0, env.vdd), (CHARGE_HOLD_NS, env.vdd), (CHARGE_HOLD_NS + EDGE_NS, 0.0)]))}.save v(tap0) v(tap16) i(vcontrol)
 .tran 5p {stop:.2f}n
 .control
 run
