@@ -26,7 +26,7 @@ XMndiode vbn vbn vss vss sg13_lv_nmos w=2.2u l=0.5u as=0.75p ad=0.75p ps=5.08u p
 * With vbp at vdd and the replica cut, the up source is off behind its open switch, and the branch
 * leaves vbn at vss, so neither source leaks into vctl. The replica pulls vbp back within about
 * 3 ns, inside the blanked first reference cycle. A switch in series with the up source's gate
-* alone cost 2 fC a cycle at tt, since the source node's step then kicked its gate.
+* alone moved the pump's balance by 2 to 7 fC a cycle at tt, so the whole bias is parked instead.
 XMhip holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMhin holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMbpark vbp holdb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
