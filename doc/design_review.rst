@@ -261,3 +261,8 @@ The channel was run on a clean clone and against records that its benches do not
      - serious
      - dll_rst and rst_n clear run at transistor level and force line_en high in the logic; arm_ready is low until locked.
      - Logic bench cases above; the dll bench's search run starts from dll_rst.
+   * - Datasheet bandwidth and power-up
+     - The bandwidth row read as the channel's, which lies below it; Operation allowed a record before the sink gate settled.
+     - minor
+     - Bench conditions stated under the rows; Operation waits about 100 us.
+     - Documents only.

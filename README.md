@@ -27,7 +27,7 @@ Every block is simulated from its schematic with junction areas and estimated wi
 | Recorded pulse width error | 1.85 ps | at most 25 ps | tt | schematic, extracted array | pulse, tt |
 | INL of a slow ramp after pedestal subtraction | 1.96, 2.07 and 1.34 LSB | at most 3 LSB | tt, slow, fast | schematic, extracted array | linearity, each corner |
 | Converted cells | 16 | 16 | all | schematic, extracted array | linearity, all corners |
-| Bandwidth, pin to cell | 1684 MHz | at least 800 MHz | slow, 85 C | schematic, extracted array | bandwidth, slow |
+| Bandwidth, pin to cell, the bench's (switch gates held at 1.2 vdd from a source, 5 fF a cell in place of its comparator; the channel's lies below) | 1684 MHz | at least 800 MHz | slow, 85 C | schematic, extracted array | bandwidth, slow |
 | Pedestal spread, mismatch samples | 1.41 to 1.92 mV in five samples | at most 6 mV | tt | schematic, extracted array | pedestal, tt |
 | Strobe rms from the 250 ps grid | 2.1 to 10.2 ps | at most 12 ps | all, both temperatures, and 5 samples | schematic, extracted array | dll, all corners |
 | Lock from reset | 13 to 20 cycles where declared | at most 200 cycles | not met at fast, tt -40 C, slow 85 C and in two samples | schematic | dll, all corners |

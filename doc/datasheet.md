@@ -24,11 +24,12 @@ Every figure on this page names the run that made it. The rows below come from t
 
 1. Pull rst_n low and hold dll_rst high for at least 10 ns after power-up, then release both. Both resets are released inside the logic through synchronisers. The logic raises line_en, the reference clock passes into the line, and the line acquires from its minimum delay.
 2. The logic searches the trim code and raises locked 98 reference cycles after the later reset is released; the line is then within 5 ps of one period at every corner (notes on the delay-locked line).
-3. Raise arm, for at least 2 ns. An arm before locked, during the stop or during a conversion is ignored. The cells record continuously, each tracking for four taps (1 ns) and holding when tap k+4 rises.
-4. Raise trigger. The record stops on the grid: every cell holds its last sample, and the cell written last is captured as the trigger cell. The logic waits one count, gates the reference clock, raises conv_en, waits 112 counts (224 ns) for the comparator bias to settle, and starts the ramp and the Gray count on one counter edge.
-5. Each comparator's edge latches the Gray count into its cell's register. done rises when all 16 cells have latched or the count ends: 1.1 us at typical for the 8-bit range (power bench, conversion_ns), 1.35 us for the top of the span at fast (linearity bench, the ramp record), over the plan's 1.3 us, and up to 5.2 us at the 10-bit range.
-6. Read the 16 codes: set rd_addr and read rd_code (binary) after at least 4 ns (the routed readout takes up to 2.85 ns at the slow Liberty corner). trig_cell names the newest cell; the oldest sample is the cell after it.
-7. After done, line_en rises and the line relocks on its held trim code. A record is valid only if 44 reference cycles (RELOCK_CYCLES 40 plus four turns) have passed from that restart when the trigger comes; the held control voltage drifts by up to 4.7 mV during an 8.2 us hold, and the line relocks to within 10 ps of one period in 2 to 9 cycles (dll bench hold runs, notes on the delay-locked line). While idle and locked the logic moves the trim code by one step when nearly all of 64 decisions of the arbiter agree.
+3. After power-up, wait about 100 us before the first record, while the input buffer's sink gate settles (notes on the sampling path). A record or a flat record made earlier stores every cell off its level.
+4. Raise arm, for at least 2 ns. An arm before locked, during the stop or during a conversion is ignored. The cells record continuously, each tracking for four taps (1 ns) and holding when tap k+4 rises.
+5. Raise trigger. The record stops on the grid: every cell holds its last sample, and the cell written last is captured as the trigger cell. The logic waits one count, gates the reference clock, raises conv_en, waits 112 counts (224 ns) for the comparator bias to settle, and starts the ramp and the Gray count on one counter edge.
+6. Each comparator's edge latches the Gray count into its cell's register. done rises when all 16 cells have latched or the count ends: 1.1 us at typical for the 8-bit range (power bench, conversion_ns), 1.35 us for the top of the span at fast (linearity bench, the ramp record), over the plan's 1.3 us, and up to 5.2 us at the 10-bit range.
+7. Read the 16 codes: set rd_addr and read rd_code (binary) after at least 4 ns (the routed readout takes up to 2.85 ns at the slow Liberty corner). trig_cell names the newest cell; the oldest sample is the cell after it.
+8. After done, line_en rises and the line relocks on its held trim code. A record is valid only if 44 reference cycles (RELOCK_CYCLES 40 plus four turns) have passed from that restart when the trigger comes; the held control voltage drifts by up to 4.7 mV during an 8.2 us hold, and the line relocks to within 10 ps of one period in 2 to 9 cycles (dll bench hold runs, notes on the delay-locked line). While idle and locked the logic moves the trim code by one step when nearly all of 64 decisions of the arbiter agree.
 
 Subtract each cell's code in a flat record at the same range and corner (pedestal correction) before you use the codes.
 
@@ -108,6 +109,8 @@ All from the sign-off run. "Margin" is the distance to the limit at the worst co
 | hold slack, fast Liberty corner | at least 0 | 0.116 ns | | | 0.116 ns | routed | flow |
 | detailed-route violations and unrouted nets | 0 | 0 | | | met | routed | flow |
 
+The bandwidth bench holds the tracking switch gates at 1.2 vdd from a source and loads each cell with 5 fF in place of its comparator. In the channel the strobe gate drives the drawn array's switch gates lower and the comparators load the cells more, so the channel's bandwidth lies below this row.
+
 The lock row is not met. A lock figure needs the settled line delay within 10 ps of one period, and the pump's static offset, which moves with corner and temperature, leaves it 14 to 34 ps off at fast, at tt and -40 C, at slow and 85 C and in two mismatch samples. Six pump designs have been tried (see the notes on the delay-locked line). The strobe rows hold, because the offset only moves the four cells that close on the next period's taps.
 
 The flow bench runs at one corner because the flow times its own slow and fast Liberty corners in one run. The logic draws 2.54 mW at typical (flow bench, with clk_cnt and clk_line running all the time), and the goal `channel_power_with_logic_mw` adds it to the channel's 0.558 mW: 3.10 mW against 3.5 mW (sign-off run). While recording the channel draws 3.93 mW and while converting 0.42 mW at typical (power bench), so a long wait before the trigger moves the average toward the recording figure.
@@ -146,7 +149,7 @@ Line delay less one period for each reference cycle after dll_rst falls, tt at 8
 
 ![Bandwidth at slow](bandwidth_slow.png)
 
-Pin to tracking cell at the top of the span, slow, both temperatures (`scripts/plot_datasheet.py bandwidth`, bandwidth bench).
+Pin to tracking cell at the top of the span, slow, both temperatures (`scripts/plot_datasheet.py bandwidth`, bandwidth bench); the bench's switch gates and cell loads are those named under the specification rows.
 
 ![Ramp at both slopes](ramp_tt.png)
 
