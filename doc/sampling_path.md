@@ -101,7 +101,7 @@ The error stays within 0.01 mV from 1 to 4 ns after the step. It falls back over
 
 - Follower gain is 0.82 to 0.83 against the 0.85 budget at every corner. Body effect alone costs about 10% (the ideal-sink gain was 0.88), and the sink output conductance (1.1 to 1.5 mS at 2 mA, much the same at L from 0.25 to 1 um) costs the rest. A cascoded sink has no headroom above the 0.17 V stored bottom at slow. The gain is the same for every cell, since the follower is shared.
 - Sink Vdsat is 0.12 V at slow, -40 C against the 0.10 V budget. The sink stays saturated with 49 mV of margin at the bottom of the span. A wider sink would add bus capacitance and, at L = 0.5 um, more output conductance.
-- Bus capacitance at slow is 1.23 to 1.28 pF, a little above the 1.0 to 1.2 pF estimate, mostly the sink drain. The bandwidth bench still gives more than 2x margin on the 800 MHz limit, with its switch gates held from a source and 5 fF loads; the channel's own bandwidth lies below that (datasheet, specification rows).
+- Bus capacitance at slow is 1.23 to 1.28 pF, a little above the 1.0 to 1.2 pF estimate, mostly the sink drain. The bandwidth bench still gives more than 2x margin on the 800 MHz limit; the channel's own bandwidth lies below the bench's (datasheet, specification rows, where the bench's conditions are given).
 - Recording power at tt is 2.66 mW against 2.4 mW, because the follower current rises from 1.95 to 2.28 mA over the span with the sink's output conductance.
 - One operating point still falls back to a transient operating point in the bandwidth and noise benches at slow, 85 C, and in buffer_dc at tt. The figures agree with those of the earlier runs whose operating point converged directly.
 - Pedestal and channel charge, slewing on a 300 ps edge, hold droop while converting and mismatch were not simulated here.
