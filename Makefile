@@ -46,10 +46,18 @@ test: rtl layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The open items first, every row of them: signoff prints only the keyed rows, under their failures.
+# signoff gives each of a configuration's faults an equal share of the cores it is told of. Told of nine,
+# each of the channel's three faults gets three, so the range fault's model bench runs at its three corners
+# side by side rather than two and then one (the faults took 2170 s of a clean-clone CI run of commit
+# 0ef1a3c on 8 cores, two model runs and then the third alone). The spec check then starts
+# nine runs at once on the 8 cores, where its benches already run more ngspice processes than there are cores.
+SIGNOFF_CORES ?= 9
 signoff:
+	@echo "open items (signoff/pending):"; cat signoff/pending
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
+	  signoff run -j $(SIGNOFF_CORES) $$config || exit 1; \
 	done
 
 # Run the operating-point benches, which carry no row

@@ -145,7 +145,7 @@ The whole channel was run on a clean clone and against records that its benches 
      - An inverter chain in strobe_control outlasts the newest enable at slow, so the captured word is empty for a third of the trigger phases.
      - serious
      - The capture is timed by three delay_stage cells on vctl, each loaded as a tap is, so it follows the line at every corner.
-     - Row ``trigger_index`` (``trigger_phases``, the five phases that failed, every corner): no wrong index at tt, slow and fast, 701 to 1137 ps of margin on both sides. ``make trigger-sweep`` ran all 25 phases at tt, slow and fast with no wrong index (margins of at least 701 and 991 ps), and ``make trigger-sweep-crossed`` ran all 25 at the six crossed corners with none (margins of at least 683 and 973 ps).
+     - Row ``trigger_index`` (``linearity``, which runs the five phases that failed from its locked state, every corner; the figures below are from the ``trigger_phases`` bench that ran them before): no wrong index at tt, slow and fast, 701 to 1137 ps of margin on both sides. ``make trigger-sweep`` ran all 25 phases at tt, slow and fast with no wrong index (margins of at least 701 and 991 ps), and ``make trigger-sweep-crossed`` ran all 25 at the six crossed corners with none (margins of at least 683 and 973 ps).
    * - T3 capitalised path
      - ngspice lowercases the d_cosim path, and a checkout under capitals runs with no logic.
      - serious
@@ -165,7 +165,7 @@ The whole channel was run on a clean clone and against records that its benches 
      - Not run on transistors before.
      - moderate
      - None needed.
-     - Rows ``early_trigger_valid`` and ``early_trigger_converted`` (``early_trigger``, every corner).
+     - Rows ``early_trigger_valid`` and ``early_trigger_converted`` (``linearity``, which makes the early-trigger record from its locked state, every corner).
    * - T7 lighter bus
      - The last three cells were expected to sample 7 to 20 ps early at the pin.
      - moderate

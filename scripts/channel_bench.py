@@ -11,6 +11,7 @@ from record import gate_order, run_held, run_record  # noqa: E402
 from spice_run import Environment, level_text, link_logic, progress, report, run_folder  # noqa: E402
 from stimuli import (PULSE_EDGE_NS, PULSE_TOP_NS, RAMP_START_V, RAMP_STOP_V, SPAN_BOTTOM, SPAN_TOP,  # noqa: E402
                      vin_flat, vin_pulse, vin_ramp, vin_step)
+import trigger_sweep  # noqa: E402
 
 POWER_TURNS = 10
 FOLLOWER_DELAY_NS = 0.07
@@ -51,26 +52,38 @@ def bench_pulse(env, levels, state):
 
 def bench_linearity(env, levels, state):
     """The ramp record's codes against a line (the linearity row), and from the same records the
-    placement figures: the settled top cells beside bottom cells, and each cell's sampling instant at the pin."""
+    placement figures: the settled top cells beside bottom cells, and each cell's sampling instant at the pin.
+
+    The corner's other runs from the same locked state go beside them: a record triggered 2 ns
+    after arm, and the trigger phases that once captured an empty enable word. The lock search's
+    runs and the mid-span flat record are shared runs: the pedestal and model benches at the same
+    corner make the same ones, and whichever bench comes first simulates them (shared_runs)."""
     bottom, middle, top = PLACEMENT_LEVELS
-    flat, cpu = run_record(run_folder(env, "flat"), levels, state, "flat", vin_flat(middle))
-    ordered = flat.ordered_instants()
-    # Cross the span over the 16 instants as seen at the cells, and step it between the middle two
-    start = ordered[0] - FOLLOWER_DELAY_NS
-    stop = ordered[-1] - FOLLOWER_DELAY_NS
-    step = (ordered[7] + ordered[8]) / 2 - FOLLOWER_DELAY_NS
-    jobs = {"ramp": lambda folder: run_record(folder, levels, state, "ramp", vin_ramp(start, stop)),
-            "top": lambda folder: run_record(folder, levels, state, "top", vin_flat(top)),
-            "mixed": lambda folder: run_record(folder, levels, state, "mixed", vin_step(step, bottom, top)),
-            "bottom": lambda folder: run_held(folder, levels, state, "bottom", vin_flat(bottom))}
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = {name: pool.submit(job, run_folder(env, name)) for name, job in jobs.items()}
-        results = {name: future.result() for name, future in futures.items()}
-    ramp, ramp_cpu = results["ramp"]
-    flat_top, top_cpu = results["top"]
-    mixed, mixed_cpu = results["mixed"]
-    held_bottom, bottom_instants, bottom_cpu = results["bottom"]
-    cpu += ramp_cpu + top_cpu + mixed_cpu + bottom_cpu
+    phases = trigger_sweep.CI_PHASES_PS
+    with ThreadPoolExecutor(max_workers=5 + len(phases)) as pool:
+        # Every run that needs no instant of the flat record starts with it
+        flat_job = pool.submit(run_record, run_folder(env, "flat"), levels, state, "flat", vin_flat(middle),
+                               shared=True)
+        top_job = pool.submit(run_record, run_folder(env, "top"), levels, state, "top", vin_flat(top))
+        bottom_job = pool.submit(run_held, run_folder(env, "bottom"), levels, state, "bottom", vin_flat(bottom))
+        early_job = pool.submit(run_record, run_folder(env, "early"), levels, state, "early",
+                                vin_flat((SPAN_BOTTOM + SPAN_TOP) / 2), trigger_after_arm_ns=EARLY_TRIGGER_NS)
+        phase_jobs = [pool.submit(trigger_sweep.run_phase, env, levels, state, phase) for phase in phases]
+        flat, cpu = flat_job.result()
+        ordered = flat.ordered_instants()
+        # Cross the span over the 16 instants as seen at the cells, and step it between the middle two
+        start = ordered[0] - FOLLOWER_DELAY_NS
+        stop = ordered[-1] - FOLLOWER_DELAY_NS
+        step = (ordered[7] + ordered[8]) / 2 - FOLLOWER_DELAY_NS
+        ramp_job = pool.submit(run_record, run_folder(env, "ramp"), levels, state, "ramp", vin_ramp(start, stop))
+        mixed_job = pool.submit(run_record, run_folder(env, "mixed"), levels, state, "mixed", vin_step(step, bottom, top))
+        ramp, ramp_cpu = ramp_job.result()
+        flat_top, top_cpu = top_job.result()
+        mixed, mixed_cpu = mixed_job.result()
+        held_bottom, bottom_instants, bottom_cpu = bottom_job.result()
+        early, early_cpu = early_job.result()
+        phase_results = [job.result() for job in phase_jobs]
+    cpu += ramp_cpu + top_cpu + mixed_cpu + bottom_cpu + early_cpu + sum(result["cpu_s"] for result in phase_results)
     order = gate_order(flat.instants_ns)
     for name, instants in (("ramp", ramp.instants_ns), ("top", flat_top.instants_ns), ("mixed", mixed.instants_ns),
                            ("bottom", bottom_instants)):
@@ -113,11 +126,23 @@ def bench_linearity(env, levels, state):
     report("fitted_spacing_ps", spacing)
     report("fitted_rms_ps", measure.rms_spread(free))
     report("fitted_last_cells_ps", sum(free[-3:]) / 3 - sum(free[:-3]) / (measure.CELLS - 3))
+
+    # The early trigger: the record converts and reads out, and is flagged
+    report("early_valid", early.valid)
+    report("early_done", early.done)
+    report("early_converted_cells", measure.converted_cells(early.codes))
+    report("early_trigger_cell", early.trigger_cell)
+
+    # The trigger phases: each captured word against the newest written cell
+    trigger_sweep.print_phases(env, phase_results)
+    for name, value in trigger_sweep.sweep_figures(phase_results).items():
+        report(f"trigger_{name}", value)
+    trigger_sweep.write_sweep(env, phase_results)
     return cpu
 
 
 def bench_pedestal(env, levels, state):
-    flat, cpu = run_record(env, levels, state, "flat", vin_flat((SPAN_BOTTOM + SPAN_TOP) / 2))
+    flat, cpu = run_record(env, levels, state, "flat", vin_flat((SPAN_BOTTOM + SPAN_TOP) / 2), shared=True)
     report("spread_mv", measure.rms_spread(flat.codes) * flat.mv_per_code())
     report("spread_codes", measure.rms_spread(flat.codes))
     report("mean_code", sum(flat.codes) / len(flat.codes))
@@ -137,19 +162,7 @@ def bench_power(env, levels, state):
     return cpu
 
 
-def bench_early_trigger(env, levels, state):
-    """A trigger 2 ns after arm: the record converts and reads out, and is flagged."""
-    record, cpu = run_record(env, levels, state, "early", vin_flat((SPAN_BOTTOM + SPAN_TOP) / 2),
-                             trigger_after_arm_ns=EARLY_TRIGGER_NS)
-    report("valid", record.valid)
-    report("done", record.done)
-    report("converted_cells", measure.converted_cells(record.codes))
-    report("trigger_cell", record.trigger_cell)
-    return cpu
-
-
-BENCHES = {"pulse": bench_pulse, "linearity": bench_linearity, "pedestal": bench_pedestal, "power": bench_power,
-           "early_trigger": bench_early_trigger}
+BENCHES = {"pulse": bench_pulse, "linearity": bench_linearity, "pedestal": bench_pedestal, "power": bench_power}
 
 
 def main(argv):
@@ -160,7 +173,7 @@ def main(argv):
     levels = level_text()
     link_logic(env.folder)
     progress(f"{bench} at {env.corner}: finding the locked state")
-    state, cpu = find_locked_state(env, levels)
+    state, cpu = find_locked_state(env)
     report("vctl_lock_v", state.vctl)
     report("trim_code", state.code)
     if bench != "lock":

@@ -34,7 +34,7 @@ def main():
     report("converted_cells", measure.converted_cells(from_reset.codes))
 
     # The same record from the state found open loop
-    state, search_cpu = find_locked_state(env, levels)
+    state, search_cpu = find_locked_state(env)
     report("searched_trim_code", state.code)
     report("searched_vctl_v", state.vctl)
     locked, locked_cpu = run_record(run_folder(env, "locked"), levels, state, "locked", vin_flat(LEVEL_V))

@@ -2,6 +2,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -9,7 +10,7 @@ import dll_measure  # noqa: E402
 import measure  # noqa: E402
 from lock_search import LockedState  # noqa: E402
 from record import strobe_fixture  # noqa: E402
-from spice_run import Environment, level_text, link_logic, progress, report, run_ngspice  # noqa: E402
+from spice_run import Environment, level_text, link_logic, progress, report, run_folder, run_ngspice  # noqa: E402
 from stimuli import (BENCH_INVERTER, EDGE_NS, PERIOD_NS, TAPS, TRIM, TRIM_BITS, clock_points,  # noqa: E402
                      count_clock_file, pwl, tap_loads, trim_sources)
 
@@ -22,6 +23,9 @@ STROBE_CYCLES = 10
 # Cycles at the end of the strobe run over which its own settled error is taken
 STROBE_SETTLED_CYCLES = 3
 HOLD_NS = 8200.0
+# The gated hold runs at every corner but typical: at slow and fast its drift and relock are worst
+# (design review R5), and the crossed corners run it too
+NO_HOLD_CORNERS = ("tt",)
 RESTART_CYCLES = 40
 # The strobe deck finds its operating point only with 1 Gohm on every node; over 30 ns it moves a held cell by under 0.1 mV
 STROBE_SHUNT = "1e9"
@@ -34,11 +38,11 @@ IDLE_INPUTS = ["arm", "run"] + [f"cmp{k}" for k in range(16)] + [f"captured{k}" 
     + [f"rd_addr{k}" for k in range(4)]
 
 
-def header(env, levels, shunt="1e12", reltol="1e-4"):
+def header(env, levels, shunt="1e12", reltol="1e-4", method="gear"):
     return f""".include {env.header}
 .include {env.netlist}
 {levels}
-.option method=gear reltol={reltol} rshunt={shunt} klu
+.option method={method} reltol={reltol} rshunt={shunt} klu
 """
 
 
@@ -72,13 +76,15 @@ Adigital_out [{digital_out}] [{" ".join(LOGIC_OUTPUTS)}] logic_out
 
 
 def strobe_load():
-    """The strobe gates and the cell array on the taps, run held high, in place of the estimated tap loads."""
+    """The strobe gates and the cell array on the taps in place of the estimated tap loads.
+
+    The gates' run is the logic's, held low as it is while the channel searches: the logic changes no code while run is high.
+    """
     en = " ".join(f"en{k}" for k in range(16))
     ng = " ".join(f"ng{k}" for k in range(16))
     pg = " ".join(f"pg{k}" for k in range(16))
     cells = " ".join(f"cell{k}" for k in range(16))
-    return f"""Vrun run 0 {{vdd}}
-Vbus bus_source 0 0.35
+    return f"""Vbus bus_source 0 0.35
 Rbus bus_source bus 50
 Xstrobe {TAPS} run {en} {ng} {pg} vctl stop_late vdd 0 strobe
 Xcells bus {ng} {pg} {cells} vdd 0 sca_array"""
@@ -87,12 +93,17 @@ Xcells bus {ng} {pg} {cells} vdd 0 sca_array"""
 def search_deck(env, levels, real_load=False):
     """The line, detector, pump and arbiter from dll_rst, with the logic searching the trim code."""
     stop = RESET_NS + SEARCH_RUN_CYCLES * PERIOD_NS
-    loads = strobe_load().replace("{vdd}", str(env.vdd)) if real_load else tap_loads()
+    loads = strobe_load() if real_load else tap_loads()
     reset = pwl([(0, env.vdd), (RESET_NS, env.vdd), (RESET_NS + EDGE_NS, 0)])
     trim_measures = "\n".join(f"meas tran trim_bit{bit} find v(trim{bit}) at={stop - 1:.1f}n" for bit in range(TRIM_BITS))
-    # Solve at reltol 1e-3, as the records do, which halves the CPU of this 130-cycle run
+    # Solve at reltol 1e-3, as the records do, which halves the CPU of this 130-cycle run. The
+    # trapezoidal rule takes about a third less CPU than gear here (973 against 1381 s at tt sample 1,
+    # both run alone beside each other on the deck of the CI run of commit 0ef1a3c); at all six
+    # points and five samples the code stayed but at fast 85 C (32 against 31), the settled error
+    # moved by at most 1.0 ps and the lock by at most 17 cycles. The strobe and hold runs gained
+    # nothing from it (465 against 425 s, 357 against about 370 s) and stay on gear.
     return f"""* line lock from dll_rst through the trim search
-{header(env, levels, reltol="1e-3")}
+{header(env, levels, reltol="1e-3", method="trap")}
 Vdd vdd 0 {env.vdd}
 {clock_driver(env, stop)}
 Vhold hold 0 0
@@ -124,8 +135,11 @@ def strobe_deck(env, levels, state):
     # Take each cell's last close before the end, so the 16 instants span one period wherever it falls
     window = f"from={stop - 9.5:.1f}n to={stop - 1.5:.1f}n"
     measures = "\n".join(f"meas tran s{k} when v(ng{k})={env.vdd / 2} fall=last {window}" for k in range(16))
+    # Solve at reltol 1e-3, as the records do, with steps of at most 5 ps: against reltol 1e-4 the
+    # instants moved by at most 0.06 ps (tt sample 1) and 0.01 ps (slow, 85 C) for a fifth less CPU.
+    # Steps of up to 50 ps moved them by up to 37 ps at slow, 85 C.
     return f"""* strobe instants at lock
-{header(env, levels, STROBE_SHUNT)}
+{header(env, levels, STROBE_SHUNT, reltol="1e-3")}
 {strobe_fixture(env, state, stop)}
 .save {" ".join(f"v(ng{k})" for k in range(16))} v(tap0) v(tap16) v(vctl)
 .tran 5p {stop:.1f}n
@@ -142,7 +156,12 @@ wrdata strobe_taps v(tap0) v(tap16)
 
 
 def hold_deck(env, levels, state):
-    """Lock, hold the clock off for one long conversion, then restart."""
+    """Lock, hold the clock off for one long conversion, then restart.
+
+    The quiet hold takes steps of up to 10 ns, where the 1 ns print step capped them: at slow and
+    85 C the control voltage at the restart moved by 0.4 uV, the relock figures stayed (17 and 9
+    cycles, first error 34.1 against 34.2 ps) and the run took 329 against 519 CPU s (the deck of the
+    CI run of commit a0bc707 run alone, against that run's)."""
     lock_ns = 8 * PERIOD_NS
     restart = lock_ns + HOLD_NS
     stop = restart + RESTART_CYCLES * PERIOD_NS
@@ -166,7 +185,7 @@ Xline clk_line dll_rst hold {TRIM} {TAPS} vctl late vdd 0 dll
 {BENCH_INVERTER}
 .ic v(vctl)={state.vctl:.5f}
 .save v(tap0) v(tap16) v(vctl)
-.tran 1n {stop:.1f}n
+.tran 1n {stop:.1f}n 0 10n
 .control
 run
 rusage time
@@ -284,14 +303,20 @@ def main(argv):
     progress(f"dll at {env.corner}: lock from dll_rst through the trim search")
     state, cpu = run_search(env, levels)
 
-    # Strobe instants on the switch gates, from the searched state
+    # Strobe instants on the switch gates, from the searched state, and beside them a hold for the
+    # longest conversion and its restart, in a folder of its own
     progress(f"strobe instants from {state.vctl:.4f} V and code {state.code}, {cpu:.0f} s of CPU so far")
-    cpu += run_strobe(env, levels, state)
-
-    # Hold for the longest conversion, then restart
-    if not mismatch:
-        progress("gated hold and restart")
-        cpu += run_hold(env, levels, state)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        strobe_job = pool.submit(run_strobe, env, levels, state)
+        hold_job = None
+        if not mismatch and env.corner not in NO_HOLD_CORNERS:
+            progress("gated hold and restart, beside the strobe run")
+            hold_job = pool.submit(run_hold, run_folder(env, "hold"), levels, state)
+        elif not mismatch:
+            progress(f"no gated hold at {env.corner}: it runs at every other corner")
+        cpu += strobe_job.result()
+        if hold_job is not None:
+            cpu += hold_job.result()
     report("cpu_s", cpu, 3)
     return 0
 

@@ -245,7 +245,7 @@ def transistor_record(env, levels, state):
     folder = run_folder(env, "flat")
     timing = record.Timing(record.RECORD_TURNS)
     deck = record.record_deck(folder, levels, state, stimuli.vin_flat(MIDDLE_V), timing)
-    figures, cpu = run_ngspice(folder, "flat", deck, measures_may_fail=True)
+    figures, cpu = run_ngspice(folder, "flat", deck, measures_may_fail=True, shared=True)
     record.check_code(state, record.locked_at_arm(folder, figures, timing)[1])
     codes, trigger_cell, valid, done = measure.read_record(figures, "rec", env.vdd)
     log = measure.read_logic_log(folder.folder / "logic_outputs.txt")
@@ -292,7 +292,7 @@ def main():
 
     # Lock the line for the channel records
     progress(f"model at {env.corner}: finding the locked state")
-    state, cpu["lock"] = find_locked_state(env, levels)
+    state, cpu["lock"] = find_locked_state(env)
     report("vctl_lock_v", state.vctl)
     report("trim_code", state.code)
 

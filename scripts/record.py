@@ -278,12 +278,15 @@ def run_held(env, levels, state, name, vin_points):
     return held_voltages(figures), [figures[f"s{k}"] * 1e9 for k in range(measure.CELLS)], cpu
 
 
-def run_record(env, levels, state, name, vin_points, turns=RECORD_TURNS, range10=0, trigger_after_arm_ns=None):
-    """One converted record. A trigger soon after arm leaves some cells unopened, so their closing measures fail."""
+def run_record(env, levels, state, name, vin_points, turns=RECORD_TURNS, range10=0, trigger_after_arm_ns=None,
+               shared=False):
+    """One converted record. A trigger soon after arm leaves some cells unopened, so their closing measures fail.
+
+    shared: another bench makes the same record at this corner, so it is simulated once (shared_runs)."""
     timing = Timing(turns, trigger_after_arm_ns)
     every_cell_closed = trigger_after_arm_ns is None
     figures, cpu = run_ngspice(env, name, record_deck(env, levels, state, vin_points, timing, range10),
-                               measures_may_fail=not every_cell_closed)
+                               measures_may_fail=not every_cell_closed, shared=shared)
     record = Record(env, figures, timing, every_cell_closed)
     check_code(state, record.code)
     report(f"{name}_cosim_time_reversals", figures["cosim_time_reversals"])

@@ -3,9 +3,11 @@
 import os
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import measure
+import shared_runs
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/dll.sp", "spice/strobe.sp", "spice/channel.sp"]
@@ -16,8 +18,14 @@ def progress(message):
     print(message, file=sys.stderr, flush=True)
 
 
+_REPORT_LOCK = threading.Lock()
+
+
 def report(name, value, digits=4):
-    print(f"{name} = {value:.{digits}g}")
+    """One figure on its own line, whole even when runs side by side report at once."""
+    with _REPORT_LOCK:
+        sys.stdout.write(f"{name} = {value:.{digits}g}\n")
+        sys.stdout.flush()
 
 
 class Environment:
@@ -37,8 +45,8 @@ class Environment:
                 raise SystemExit(f"spice_run: {path} is missing")
 
 
-def level_text():
-    return "\n".join((ROOT / name).read_text() for name in LEVELS)
+def level_text(names=LEVELS):
+    return "\n".join((ROOT / name).read_text() for name in names)
 
 
 def link_logic(folder):
@@ -62,25 +70,54 @@ def run_folder(env, name):
     return sub
 
 
-def run_ngspice(env, name, deck, measures_may_fail=False):
-    """Run one deck in the bench folder and return its figures and CPU seconds."""
+def run_ngspice(env, name, deck, measures_may_fail=False, shared=False):
+    """Run one deck in the bench folder and return its figures and CPU seconds.
+
+    A shared run is one that another bench may make alike (see shared_runs): it is simulated once,
+    and a bench that finds it done takes its log and files, with no CPU of its own."""
     deck_path = env.folder / f"{name}.sp"
     log_path = env.folder / f"{name}.log"
-    deck_path.write_text(deck)
-    # Take the CPU time of this child alone, since runs may go side by side
+    if not shared:
+        deck_path.write_text(deck)
+        cpu = simulate(env, deck_path, log_path)
+        return figures_of(deck_path, log_path, measures_may_fail), cpu
+    try:
+        key = shared_runs.run_key(env, deck)
+        with shared_runs.SharedRun(key) as run:
+            deck_path.write_text(deck)
+            if run.stored():
+                log_path.write_text(run.restore(env.folder))
+                progress(f"{name}: the same run was made by another bench; its log and files are taken ({key[:12]})")
+                return figures_of(deck_path, log_path, measures_may_fail), 0.0
+            before = shared_runs.folder_state(env.folder)
+            cpu = simulate(env, deck_path, log_path)
+            figures = figures_of(deck_path, log_path, measures_may_fail)
+            written = shared_runs.written_files(before, shared_runs.folder_state(env.folder), {deck_path.name, log_path.name})
+            run.save(log_path.read_text(), env.folder, written)
+            return figures, cpu
+    except shared_runs.StoreError as error:
+        raise SystemExit(f"spice_run: {error}") from None
+
+
+def simulate(env, deck_path, log_path):
+    """ngspice on one deck in its folder; the CPU seconds of this child alone, since runs may go side by side."""
     with open(log_path, "w") as log:
-        child = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=env.folder,
+        child = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
                                  stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(child.pid, 0)
-        child.returncode = os.waitstatus_to_exitcode(status)
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise SystemExit(f"spice_run: ngspice failed on {deck_path}; see {log_path}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def figures_of(deck_path, log_path, measures_may_fail):
     text = log_path.read_text()
-    cpu = usage.ru_utime + usage.ru_stime
     interrupted = "simulation interrupted" in text.lower() and "condition met: stop" not in text
-    if child.returncode != 0 or interrupted or error_lines(text, measures_may_fail):
+    if interrupted or error_lines(text, measures_may_fail):
         raise SystemExit(f"spice_run: ngspice failed on {deck_path}; see {log_path}")
     figures = measure.read_figures(text)
     figures["cosim_time_reversals"] = sum(1 for line in text.lower().splitlines() if "time reversal" in line)
-    return figures, cpu
+    return figures
 
 
 def error_lines(text, measures_may_fail):

@@ -25,6 +25,10 @@ TRANSPARENT_CELLS = 8
 
 
 def phase_deck(env, levels, state, phase_ps):
+    """One trigger at a phase of the line, solved at reltol 1e-3 as the records are. Against reltol
+    1e-4, the 100 ps phase at slow kept its word and index, its capture margins moved by 4 and
+    2 ps (655 to 651, 1384 to 1386) and the run took about a third of the CPU (84 against about
+    255 s; the deck of the CI run of commit a0bc707 run alone, against that run's)."""
     stop = TRIGGER_BASE_NS + STOP_AFTER_NS
     trigger = TRIGGER_BASE_NS + phase_ps * 1e-3
     measures = "\n".join(f"meas tran word{k} find v(captured{k}) at={stop - 0.1:.2f}n" for k in range(16))
@@ -32,7 +36,7 @@ def phase_deck(env, levels, state, phase_ps):
 .include {env.header}
 .include {env.netlist}
 {levels}
-.option method=gear reltol=1e-4 rshunt=1e9 klu
+.option method=gear reltol=1e-3 rshunt=1e9 klu
 {strobe_fixture(env, state, stop, trigger)}
 .save {" ".join(f"v(ng{k})" for k in range(16))} {" ".join(f"v(captured{k})" for k in range(16))} {ENABLES} v(run) v(xcontrol.capture)
 .tran 50p {stop:.2f}n
@@ -125,17 +129,21 @@ def read_phase(folder, figures, vdd, phase_ps, cpu=0.0):
 
 def sweep(env, phases, workers):
     levels = level_text()
-    state, cpu = find_locked_state(env, levels)
+    state, cpu = find_locked_state(env)
     progress(f"{env.corner}: lock voltage {state.vctl:.4f} V, trim code {state.code}")
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda phase: run_phase(env, levels, state, phase), phases))
+    print_phases(env, results)
+    return results, cpu + sum(result["cpu_s"] for result in results)
+
+
+def print_phases(env, results):
     for result in results:
         progress(f"{env.corner} phase {result['phase_ps']:3d} ps: index {result['index']:2d}, "
                        f"newest written {result['newest']:2d}, first refused gate {result['stray_gate_v']:.3f} V, "
                        f"capture {result['margin_before_ps']:.0f} ps after the last transparent enable and "
                        f"{result['margin_after_ps']:.0f} ps before the newest release, newest enable down to "
                        f"{result['newest_low_v']:.3f} V before the capture, word {result['word']}")
-    return results, cpu + sum(result["cpu_s"] for result in results)
 
 
 def main(argv):
@@ -163,23 +171,32 @@ def main(argv):
             results, cpu = sweep(env, phases, arguments.workers)
     except measure.MeasureError as error:
         raise SystemExit(f"trigger_sweep: {error}") from None
+    for name, value in sweep_figures(results).items():
+        report(name, value)
+    report("cpu_s", cpu, 3)
+    write_sweep(env, results)
+    return 0
+
+
+def sweep_figures(results):
+    """The sweep's figures: wrong indices, and the worst stray gate, capture margins and newest enable."""
     if not results:
         raise SystemExit("trigger_sweep: no phase gave a result")
-    errors = sum(1 for result in results if result["index"] != result["newest"])
-    report("index_errors", errors)
-    report("phases", len(results))
-    report("stray_gate_max_v", max(result["stray_gate_v"] for result in results))
-    report("margin_before_min_ps", min(result["margin_before_ps"] for result in results))
-    report("margin_after_min_ps", min(result["margin_after_ps"] for result in results))
-    report("newest_low_min_v", min(result["newest_low_v"] for result in results))
-    report("cpu_s", cpu, 3)
+    return {"index_errors": sum(1 for result in results if result["index"] != result["newest"]),
+            "phases": len(results),
+            "stray_gate_max_v": max(result["stray_gate_v"] for result in results),
+            "margin_before_min_ps": min(result["margin_before_ps"] for result in results),
+            "margin_after_min_ps": min(result["margin_after_ps"] for result in results),
+            "newest_low_min_v": min(result["newest_low_v"] for result in results)}
+
+
+def write_sweep(env, results):
     (env.folder / "sweep.txt").write_text(
         f"# written by scripts/trigger_sweep.py at corner {env.corner}; blocks from their schematics, the array as signoff netlisted it (its extraction unless run with --schematic)\n"
         "# phase_ps index newest stray_gate_v margin_before_ps margin_after_ps newest_low_v word"
         " (index -1: the captured word has no single leading edge)\n" + "".join(
             f"{r['phase_ps']} {r['index']} {r['newest']} {r['stray_gate_v']:.4f} {r['margin_before_ps']:.0f} "
             f"{r['margin_after_ps']:.0f} {r['newest_low_v']:.3f} {r['word']}\n" for r in results))
-    return 0
 
 
 if __name__ == "__main__":

@@ -52,6 +52,51 @@ def test_code_picks_the_nearer_of_the_bracket():
     assert lock_search.search_code(lambda code: -0.4 * (code - 20 - 1 / 3)) == 20
 
 
+def counted(charge_at):
+    """The charge function, and the list of codes that the search asked for."""
+    asked = []
+
+    def charge(code):
+        asked.append(code)
+        return charge_at(code)
+    return charge, asked
+
+
+# Four runs where the quarter codes bracket the null, one more where the end code must
+@pytest.mark.parametrize("null_code, most", [(0, 5), (5, 5), (16, 4), (31, 4), (32, 4), (33, 4), (47, 4), (62, 5)])
+def test_code_runs_on_a_straight_line(null_code, most):
+    charge, asked = counted(charges(null_code))
+    assert lock_search.search_code(charge) == null_code
+    assert len(asked) <= most
+    assert len(set(asked)) == len(asked)
+
+
+def test_code_from_the_charges_of_a_typical_search():
+    # Net charge (fC) that the charge decks gave at tt in the CI run of commit a0bc707, joined by
+    # straight lines: zero between 28 and 29. A code outside the table fails the test.
+    measured = {16: 1.898, 24: 0.664, 28: 0.048, 29: -0.085, 30: -0.216, 32: -0.497}
+    codes = sorted(measured)
+
+    def charge(code):
+        for left, right in zip(codes, codes[1:]):
+            if left <= code <= right:
+                return measured[left] + (measured[right] - measured[left]) * (code - left) / (right - left)
+        raise AssertionError(f"code {code} outside the table")
+    assert lock_search.search_code(charge) == 28
+
+
+def test_code_on_a_bent_line():
+    # Steep near the null, flat far from it: the halving must still close the bracket
+    def bent(code):
+        return -5.0 * (code - 40.4) if code > 38 else 10.0 + 0.01 * (38 - code)
+    assert lock_search.search_code(bent) == 40
+
+
+def test_code_search_with_too_few_runs_fails():
+    with pytest.raises(lock_search.SearchError):
+        lock_search.search_code(charges(20), runs=3)
+
+
 def test_code_above_range_fails():
     with pytest.raises(lock_search.SearchError):
         lock_search.search_code(lambda code: 1.0)

@@ -107,3 +107,31 @@ def test_last_crossing_finds_the_final_edge():
     assert measure.last_crossing(time, values, VDD / 2, rising=True) == pytest.approx(200e-12, abs=2e-12)
     with pytest.raises(measure.MeasureError):
         measure.last_crossing(time, values, VDD / 2, rising=False, after=700e-12)
+
+
+def phase_result(phase, index, newest, stray, before, after, low):
+    return {"phase_ps": phase, "index": index, "newest": newest, "stray_gate_v": stray, "cpu_s": 0.0,
+            "word": "0" * 16, "margin_before_ps": before, "margin_after_ps": after, "newest_low_v": low}
+
+
+def test_sweep_figures_take_the_worst_phase_in_either_order():
+    good = phase_result(100, 7, 7, 0.0004, 740.0, 1130.0, 1.10)
+    bad = phase_result(120, -1, 8, 0.0009, 650.0, 1380.0, 0.95)
+    for results in ([good, bad], [bad, good]):
+        figures = trigger_sweep.sweep_figures(results)
+        assert figures["index_errors"] == 1
+        assert figures["phases"] == 2
+        assert figures["stray_gate_max_v"] == pytest.approx(0.0009)
+        assert figures["margin_before_min_ps"] == pytest.approx(650.0)
+        assert figures["margin_after_min_ps"] == pytest.approx(1130.0)
+        assert figures["newest_low_min_v"] == pytest.approx(0.95)
+
+
+def test_sweep_figures_count_a_wrong_cell_as_an_error():
+    figures = trigger_sweep.sweep_figures([phase_result(100, 6, 7, 0.0, 700.0, 1100.0, 1.1)])
+    assert figures["index_errors"] == 1
+
+
+def test_sweep_figures_of_no_phase_fail():
+    with pytest.raises(SystemExit):
+        trigger_sweep.sweep_figures([])

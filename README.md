@@ -70,6 +70,8 @@ The project needs these on the machine:
 | `make op-benches` | Runs the operating-point benches (comparator_op, buffer_dc), which carry no row, at every corner with the schematic of the array. |
 | `make trigger-sweep` | Steps the trigger across one tap interval in 10 ps steps at tt, slow and fast. |
 | `make crossed-corners` | Runs each block's shortest bench once at the crossed corners, outside sign-off. |
+| `make dll-crossed` | Runs the trim, arbiter and dll benches once at each crossed corner, outside sign-off. |
+| `make dll-strobe-load` | Runs the dll bench's search with the strobe gates and the extracted array on the taps at slow 85 C and fast -40 C, outside sign-off. |
 | `make trigger-sweep-crossed` | Steps the trigger across one tap interval in 10 ps steps at each crossed corner, outside sign-off, and copies each sweep into doc/. |
 | `make model-records` | Runs full linearity and ENOB against frequency with the model at tt, slow and fast, from each corner's model bench parameters, and writes them into doc/model.md. |
 | `make datasheet-plots` | Draws the datasheet's curves into `doc/` from the run folders of the last `signoff run` of the channel. |
@@ -86,7 +88,7 @@ CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 | `flow/` | The OpenROAD flow script of the conversion control, its configuration and constraints. |
 | `model/` | The Python model of the channel and its record analysis. |
 | `bench/` | Plain ngspice decks, the logic testbench, the wrapper in which the channel benches run the logic, and configurations for sweeps outside sign-off. |
-| `scripts/` | Command benches that start from a searched lock voltage, and the measurement code. |
+| `scripts/` | Command benches that start from a searched lock voltage, and the measurement code; a run that benches at one corner make alike (the lock search, the mid-span flat record) is simulated once and shared (`scripts/shared_runs.py`, in `build/shared_runs`). |
 | `signoff/` | The configurations of the channel (kind models) and of the drawn array (kind analog), their locked limits, and the pending list. |
 | `tests/` | pytest tests of the measurement code, test inputs in `tests/cases/`, planted faults in `tests/faults/`. |
 | `doc/` | The datasheet, the design review table, block notes with their design failures, and plots. |

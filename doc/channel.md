@@ -17,6 +17,8 @@ The logic waits one count after it sees run fall, gates the clock, raises conv_e
 
 The record, line, dll and trigger decks solve with KLU, which took 184 CPU s against 266 s with the default solver for the first 20 ns of a record at tt (the two side by side on one machine); the held voltages of a whole flat record agreed within 0.07 mV and three cells' codes moved by one count. The counter clock reaches only the logic, so the benches give it as an event source (d_source) at 500 MHz. As an analog source its 1300 edges in a conversion would force ten times as many analog time steps. Every other input comes through 50 ohm with 50 ps edges.
 
+Benches at one corner share the runs that they make alike (`scripts/shared_runs.py`). The linearity, pedestal, pulse, power and model benches all search the locked state, and the linearity, pedestal and model benches all take the same mid-span flat record, so at each corner of a sign-off run those are simulated once: the first bench to reach a run simulates it under a lock in `build/shared_runs`, keeps its log and the files that it wrote (waveforms, the logic's log), and a bench that reaches the same run waits for it and takes them, with no CPU of its own (its log says so). A run is keyed by what ngspice reads: the deck with its folder's paths taken out, the contents of the corner header and netlist, the folder's files that the deck names or that the logic reads (locked_trim.txt), the compiled logic, the `.spiceinit` files and the ngspice binary, so a run in another corner, sample or design is simulated anew; a run that fails is not kept. The lock search's decks hold the line level alone, which is all that they place, so a planted fault in the channel level leaves them as they are. Without it, each of the five benches would search the locked state at each of its corners, and three of them would simulate the flat record.
+
 ## The logic inside a record
 
 ngspice runs the logic through d_cosim and Icarus. Two traps sit on that path, and the benches guard against both.
@@ -27,9 +29,9 @@ d_cosim passes an output edge to ngspice once, in the analog step in which the l
 
 ## Benches
 
-The linearity bench takes a flat record at mid-span (0.90 V), and from its sampling instants four more records run side by side, each in a run folder of its own: a ramp from 0.76 V at the oldest instant to 1.04 V at the newest, started 1 ns early, a flat record at the top of the span (1.04 V), a record that steps from 0.76 V to 1.04 V between the eighth and ninth samples, and a record at 0.76 V that stops 5 ns after the trigger and reads the held cell voltages without conversion. Every record is timed alike up to that read (three lock cycles, four turns). The ramp against the flat record gives the linearity row (inl_lsb). The step record against the flat top gives top_shift_lsb, the largest code difference over the cells 850 ps or more after the step, where the follower has settled to 0.1 LSB (positions 11 to 15). The held voltages of the bottom, middle, top and ramp records give instants_rms_ps, each cell's sampling instant at the pin from the 250 ps grid. A cell's instant is found by passing its held voltage on the ramp back through its own transfer, a quadratic through its held voltages at the three flat levels, to the pin level, and the ramp turns that level into time. The bench also prints the instants with the spacing fitted (fitted_spacing_ps, fitted_rms_ps, fitted_last_cells_ps), which takes out a ramp gain that differs from the flat records' gain.
+The linearity bench takes a flat record at mid-span (0.90 V), and side by side with it, each in a run folder of its own, a flat record at the top of the span (1.04 V) and a record at 0.76 V that stops 5 ns after the trigger and reads the held cell voltages without conversion. From the mid-span record's sampling instants two more follow: a ramp from 0.76 V at the oldest instant to 1.04 V at the newest, started 1 ns early, and a record that steps from 0.76 V to 1.04 V between the eighth and ninth samples. Every record is timed alike up to that read (eight closed-loop cycles before arm, four turns). The ramp against the flat record gives the linearity row (inl_lsb). The step record against the flat top gives top_shift_lsb, the largest code difference over the cells 850 ps or more after the step, where the follower has settled to 0.1 LSB (positions 11 to 15). The held voltages of the bottom, middle, top and ramp records give instants_rms_ps, each cell's sampling instant at the pin from the 250 ps grid. A cell's instant is found by passing its held voltage on the ramp back through its own transfer, a quadratic through its held voltages at the three flat levels, to the pin level, and the ramp turns that level into time. The bench also prints the instants with the spacing fitted (fitted_spacing_ps, fitted_rms_ps, fitted_last_cells_ps), which takes out a ramp gain that differs from the flat records' gain.
 
-The early_trigger bench makes one record with the trigger 2 ns after arm. Most cells then still hold the last record, and the bench prints valid (which must be 0), done and the converted cells. A trigger this early leaves some cells unopened, so their closing measures fail, and that bench alone accepts failed measures, reading none of them.
+The linearity bench also makes one record with the trigger 2 ns after arm, beside its other records. Most cells then still hold the last record, and the bench prints early_valid (which must be 0), early_done and early_converted_cells. A trigger this early leaves some cells unopened, so their closing measures fail, and that record alone accepts failed measures, reading none of them.
 
 The pulse bench takes a flat record at the span's bottom, then places a 300 ps (10 to 90 %) pulse with a 1.2 ns top so that each half-height point falls 90 ps after a sample (using the flat record's sampling instants and a nominal 70 ps follower delay), and measures the width of the corrected codes at half height on the 250 ps grid.
 

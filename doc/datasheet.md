@@ -129,6 +129,8 @@ Each guards a repair found at the review of the first landing. They are not lock
 | instants_at_pin, each cell's instant at the pin from the grid | at most 12 ps | 20.6 ps | 28.8 ps | 20.7 ps | linearity |
 | top_cells_shift, settled top cells after a step against a flat record | at most 1 LSB | 3 LSB | 5 LSB | 3 LSB | linearity |
 
+The bench column names the bench of the run that made the figure. The trigger phases and the early-trigger record have since moved into the linearity bench, which runs them from its own locked state beside its records, so the rows now read linearity's `trigger_index_errors`, `early_valid` and `early_converted_cells`; the decks are unchanged.
+
 The last two rows are not met. top_cells_shift is the conversion's: the comparators' ramp inputs load the ramp differently once they have flipped (ramp bench: the top cell of a half-and-half copy flips 5.0 to 10.7 counts early). A ramp buffer, a ratioed comparator pair and a doubled ramp capacitor each cured that on the block benches but cost the linearity row at slow, and the configuration records the three attempts (doc/attempts) and keeps the row as out of reach. instants_at_pin improved from 40.7, 36.5 and 47.5 ps once every record behind it was timed alike (see the notes on the channel). The instants now lie 1.6 % short of the grid spacing (fitted spacing 245 to 246 ps), so the oldest cells read late and the newest early. Half of that comes from the drawn array, whose wiring pulls each held cell by 0.7 % of every later bus move through 1.15 fF: with the array's schematic the figure is 11.0 ps at tt (linearity, `signoff sim --schematic`, see the notes on the sampling path). With the spacing fitted, the instants lie within 9.3, 17.2 and 8.8 ps rms of a line (linearity, fitted_rms_ps).
 
 ## Curves
@@ -194,7 +196,8 @@ One ngspice thread a run, as the benches report it (cpu_s), for the design as co
 
 | Bench | CPU | Run |
 |---|---|---|
-| open-loop locked state (line bisection and trim code), inside every bench that starts locked | 191 to 319 s | pulse at tt, linearity at slow (`signoff sim`) |
+| open-loop locked state (line bisection and trim code), inside every bench that starts locked | 191 to 319 s | pulse at tt, linearity at slow (`signoff sim`), six charge runs |
+| the same, trim code by regula falsi on whole codes, line runs at reltol 1e-3 | 266 s at tt, 319 s at slow, 203 s at fast, against 379 to 441, 399 to 477 and 358 to 388 s with six charge runs in the CI run of commit a0bc707 | `scripts/lock_search.py` run alone in that CI run's folders, outside signoff, on the same netlists; the same states |
 | dll, one corner point (search from dll_rst, strobe run, hold run) | 999 to 1520 s | CI run of f5c692d, all six points |
 | dll, one tt mismatch sample (search and strobe run) | 865 to 932 s | CI run of f5c692d |
 | dll search run alone (132 cycles, reltol 1e-3) | 520 to 850 s | the dll script by hand at the six points |
@@ -206,7 +209,19 @@ One ngspice thread a run, as the benches report it (cpu_s), for the design as co
 | power (locked state and one ten-turn record) | 696 s | CI run of f5c692d |
 | model (locked state, block runs, two held records and one record) | 969 to 1130 s | CI run of f5c692d |
 | early_trigger (locked state and one record) | 473 s | `signoff sim`, tt |
-| trigger_phases (locked state and five phase runs) | 921 s | `signoff sim`, tt |
+| trigger_phases (locked state and five phase runs) | 921 s; 734 s with the regula falsi code search and the phases at reltol 1e-3, against 1700 s in the CI run of commit a0bc707 | `signoff sim`, tt (the 734 s with the scripts as committed: 0 wrong indices, margins 680 and 1172 ps against 683 and 1180 ps in that CI run) |
+| dll at a crossed corner (search, strobe run, hold run) | 1870 to 2720 s | `make dll-crossed`, commit 2cd1334's circuits |
+| dll search with the strobe gates and extracted array on the taps | 2400 s at slow 85 C, 4190 s at fast -40 C | `make dll-strobe-load`, commit 2cd1334's circuits |
+| trigger_phases at a crossed corner | 1230 to 2040 s | `signoff sim` at each crossed corner, commit 2cd1334's circuits |
+| dll strobe run at reltol 1e-3, steps of at most 5 ps | 400 s at tt sample 1, 376 s at slow 85 C, against 511 and 460 s at reltol 1e-4 in the CI run of commit a0bc707 | its strobe decks run again alone with ngspice |
+| dll hold run with steps of up to 10 ns in the hold | 329 s at slow 85 C, against 519 s with 1 ns steps in the CI run of commit a0bc707 | its hold deck run again alone with ngspice |
+| one trigger phase run at reltol 1e-3 | about 84 s at slow (100 ps phase), against about 255 s at reltol 1e-4 in the CI run of commit a0bc707 (its trigger_phases cpu_s less its lock search, over five phases) | its phase deck run again alone with ngspice |
+| dll search run by the trapezoidal rule | 725 to 1154 s at the six points and five samples (973 s at tt sample 1 against 1381 s by gear, run beside it) | the search decks of the CI run of commit 0ef1a3c run again alone with ngspice |
+| linearity with the early-trigger record and the five trigger phases from its own locked state | not yet timed in a whole run | it saves the lock searches of the two benches that ran them before, three corners each |
+| the lock search and the mid-span flat record, shared by the benches at one corner (notes on channel records) | 0 s in every bench but the one that simulates them first; the figures are those of that run | `signoff sim` of the pedestal bench at tt twice into two folders (the second: cpu_s 0 in all five samples, every figure the same), and of the model and power benches at tt side by side (the model bench took the power bench's search, lock 0 s) |
+| pedestal, one tt sample (locked state and one record) | 425 to 446 s (search 118 to 127 s, record 331 s) | `signoff sim`, tt |
+| model at tt (block runs 42 s, held records 287 and 289 s, record 329 s, lock taken from the power bench) | 947 s | `signoff sim`, tt |
+| dll, one corner point with the strobe and hold runs side by side | 803 s at fast 85 C (search 372 s) | `signoff sim`, fast |
 | logic | 3 s | |
 
-The earlier design's CI took 44.5 to 48.7 minutes on 8 cores. This design's CI was not timed to its end here: the one run that got far was stopped after about 53 minutes inside its spec check (with six dll runs of the crossed corners beside it at the lowest priority), so CI's time stands in the pending list against the specification's 30 minutes.
+The earlier design's CI took 44.5 to 48.7 minutes on 8 cores. This design's CI took 5277 s on commit d416fd9 and 6464 s on commit 2cd1334, and about 118 minutes on a clean clone of commit 68de695 with an empty HOME, where the spec check alone took 5638 s and the faults 1319 s, so CI's time stands in the pending list against the specification's 30 minutes. On commit a0bc707 CI did not end within its 7200 s, and a clean clone of it with an empty HOME took about 190 minutes on this machine: the spec check 8432 s, the faults 2570 s (the model bench at its three corners, two at a time, about 1300 s each under the range fault). There the benches' own cpu_s add up to about 59,500 s: dll 23,600 (eleven points), linearity 11,100, model 7,700, pedestal 5,300, trigger_phases 4,900, early_trigger 3,400, pulse 2,000 and power 1,500; the lock search at tt took 379 to 441 s of it, where the same search took 191 s in the `signoff sim` of the pulse bench in the row above, so the speed of these machines varies about twofold from day to day. The cuts since, each checked against that run's decks (rows above): the trim code by regula falsi, the lock search's line runs, the dll strobe runs and the trigger phase runs at reltol 1e-3, the hold's quiet wait in steps of up to 10 ns, and no hold run at tt (the hold runs at slow and fast, both temperature ends, as design review R5 asks). Together they take an estimated 8,000 to 9,000 CPU s from that CI run's 59,500. Tried and not used: five closed-loop cycles before arm in place of eight for flat records (at slow the held cells moved by up to 0.7 mV and the codes by 2, so something still settles in the first 34 ns), the strobe run's step raised from 5 to 50 ps (instants moved by up to 37 ps), and the charge runs at reltol 1e-3 (0.077 fC, half a code). The rest is the rows' own simulation: about 2,000 CPU s a dll point (the logic's 98-cycle search and 30 cycles of ripple window) and about 45 whole-channel records of about 700 s each. On commit 0ef1a3c CI again did not end within its 7200 s; a clean clone took about 165 minutes here (spec check 7579 s, faults 2170 s, cpu_s about 53,600 s). Cut since: the dll search by the trapezoidal rule (rows above), the early-trigger record and the trigger phases inside the linearity bench from its locked state (six lock searches fewer, and the two benches no longer end CI's spec check alone), and `signoff run -j 9`, so that each of the three faults gets three cores and the range fault's model bench runs at its three corners at once (the Makefile says why). Tried and not used: the trapezoidal rule in the records (a tenth less CPU, codes moved by one at slow), in the strobe and hold runs (no gain), and steps of at most 50 or 100 ps in the dll search (no gain, and the code moved at tt sample 1). A profile of a record shows four fifths of its CPU in the transistor model's evaluation, and about half the record in the eight closed-loop cycles before arm; the conversion after the line is gated costs almost nothing. On commit f10e78d CI did not end within its 7200 s either: its spec check and goals ended, and the faults were cut off (a clean clone here gave the spec check in 6750 s). Cut since: the runs that benches at one corner make alike are simulated once and shared (notes on channel records, `scripts/shared_runs.py`). The lock search was made by five benches at tt and three at slow and fast, the mid-span flat record by the linearity and model benches at tt and by those and the pedestal bench at slow and fast, so seven searches and five records fewer, an estimated 5,000 to 6,000 CPU s at the speed of commit a0bc707's run (about 300 s a search and 700 s a record there). The lock search's decks hold the line level alone, so a copy of the project with a planted fault in the channel level keys them as the project does. The dll bench now runs its strobe and hold runs side by side, which shortens the four points that hold by the hold run's time. The commits a0bc707, 0ef1a3c and f10e78d named in this section were submitted and did not land, as their CI did not end within its time; they are not in the history, and their changes are in the commit that follows 2cd1334.

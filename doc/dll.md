@@ -26,17 +26,17 @@ charge_pump holds the loop capacitor (1.5 pF of cap_cmim, plus about 0.6 pF of s
 
 ## Finding the locked state open loop
 
-Every bench that starts locked (the channel records, the trigger phases, the model bench) finds the locked state within its own command (`scripts/lock_search.py`). First it bisects vctl on the line alone (the dll level with each tap loaded by 20 fF, the detector held) by regula falsi on the line's rate until one edge takes 4.000 ns within 2 ps. Then, with vctl held there by a source, it runs the line, detector and pump from hold and integrates the current into vctl over the second compared cycle, and bisects the trim code bit by bit on the sign of that charge (positive raises vctl and shortens the line, so the code must rise). Of the two codes that bracket zero, the one whose charge is nearer zero is taken. A search that ends outside its tolerance, or whose charge keeps one sign from code 0 to 63, fails the bench. The logic then starts locked on that code (the wrapper reads `locked_trim.txt`), as `.ic` starts vctl, and the record runs three closed-loop cycles before arm. At tt the search gave 0.6410 V and code 28 in 191 CPU s (pulse bench, tt, `signoff sim`), and the logic's own search from dll_rst ended on the same code (dll bench search run at tt and 27 C, below).
+Every bench that starts locked (the channel records, the model bench; the linearity bench runs the trigger phases from its state) finds the locked state within its own command (`scripts/lock_search.py`). First it bisects vctl on the line alone (the dll level with each tap loaded by 20 fF, the detector held) by regula falsi on the line's rate until one edge takes 4.000 ns within 2 ps. Then, with vctl held there by a source, it runs the line, detector and pump from hold and integrates the current into vctl over the second compared cycle (positive raises vctl and shortens the line, so the code must rise). The charge falls with the code nearly on a straight line, so the code search first brackets zero (mid-code, then the quarter code on the side that the sign asks for, then the end code if still needed) and then steps to where the straight line through the bracket's ends crosses zero, on whole codes, until the bracket's ends are neighbours (regula falsi with the Illinois halving). Of those two codes, the one whose charge is nearer zero is taken. That is three or four charge runs where successive approximation took six. A search that ends outside its tolerance, that needs more than twelve charge runs, or whose charge keeps one sign from code 0 to 63, fails the bench. The line runs solve at reltol 1e-3 (the delay moved by 0.005 ps against 1e-4 at tt) and the charge runs at 1e-4 (at 1e-3 the charge moved by 0.077 fC, half a code). The logic then starts locked on that code (the wrapper reads `locked_trim.txt`), as `.ic` starts vctl, and the record runs eight closed-loop cycles before arm. At tt the search gave 0.6410 V and code 28 in 191 CPU s (pulse bench, tt, `signoff sim`), and the logic's own search from dll_rst ended on the same code (dll bench search run at tt and 27 C, below).
 
 ## Bench
 
 The dll bench (`scripts/dll_bench.py`) runs at each corner and temperature end and in each mismatch sample:
 
-1. The search run: the line, detector, pump and arbiter from dll_rst, with the RTL searching the trim code through d_cosim, for 132 reference cycles, each tap loaded by 20 fF of cparasitic for its strobe gates and wire. dll_rst falls at 10 ns; locked rises 98 cycles later, and the last 20 cycles give the settled delay and the ripple. It prints settle_error_ps (settled delay less one period), lock_cycles (from dll_rst until the delay stays within 2 ps of its settled value, given only when that value lies within 10 ps of one period), ripple_ps, locked_cycles and trim_code. The code is read at the trim nodes and compared with the logic's own log. This run solves at reltol 1e-3, as the records do.
-2. The strobe run: from the searched vctl and code, the line drives the real strobe gates and switches with run high for ten cycles. The 16 closing edges of the switch NMOS gates in the last period give strobe_rms_ps, and the line's delay over the last three cycles gives strobe_settle_error_ps.
-3. At the corners only, the hold run: the line locks on the searched code, the clock is gated for 8.2 us with hold high, and it restarts for 40 cycles. It prints the control-voltage change over the hold, relock_cycles (cycles until the delay stays within 2 ps of its settled value) and grid_relock_cycles (cycles until it stays within 10 ps of one period).
+1. The search run: the line, detector, pump and arbiter from dll_rst, with the RTL searching the trim code through d_cosim, for 132 reference cycles, each tap loaded by 20 fF of cparasitic for its strobe gates and wire. dll_rst falls at 10 ns; locked rises 98 cycles later, and the last 20 cycles give the settled delay and the ripple. It prints settle_error_ps (settled delay less one period), lock_cycles (from dll_rst until the delay stays within 2 ps of its settled value, given only when that value lies within 10 ps of one period), ripple_ps, locked_cycles and trim_code. The code is read at the trim nodes and compared with the logic's own log. This run solves at reltol 1e-3, as the records do, by the trapezoidal rule: about a third less CPU than gear (973 against 1381 s at tt sample 1), with the code unchanged at every point and sample but fast 85 C (32 against 31) and the settled error within 1.0 ps of gear's (the decks of the CI run of commit 0ef1a3c run again alone with ngspice).
+2. The strobe run: from the searched vctl and code, the line drives the real strobe gates and switches with run high for ten cycles. The 16 closing edges of the switch NMOS gates in the last period give strobe_rms_ps, and the line's delay over the last three cycles gives strobe_settle_error_ps. It solves at reltol 1e-3 with steps of at most 5 ps: against reltol 1e-4 its instants moved by at most 0.06 ps (tt sample 1, strobe rms 7.257 against 7.252 ps) and 0.01 ps (slow, 85 C, 1.442 against 1.440 ps), for a fifth less CPU (each deck of the CI run of commit a0bc707 run again alone with ngspice). Steps of up to 50 ps moved the instants by up to 37 ps at slow and 85 C, so the 5 ps step stays.
+3. At every corner but tt, both temperature ends (at slow and fast, the cover of design review R5; the crossed corners too), the hold run: the line locks on the searched code, the clock is gated for 8.2 us with hold high, and it restarts for 40 cycles. It prints the control-voltage change over the hold, relock_cycles (cycles until the delay stays within 2 ps of its settled value) and grid_relock_cycles (cycles until it stays within 10 ps of one period).
 
-The lock deck loads each tap with 20 fF of cparasitic, not with the strobe gates themselves. At tt and vctl = 0.6297 V one edge through the line took 4.165 ns with the estimate and 4.158 ns with the strobe level and the array's schematic on the taps (a plain line deck of each, 11 and 51 CPU s).
+The lock deck loads each tap with 20 fF of cparasitic, not with the strobe gates themselves. At tt and vctl = 0.6297 V one edge through the line took 4.165 ns with the estimate and 4.158 ns with the strobe level and the array's schematic on the taps (a plain line deck of each, 11 and 51 CPU s). The whole search with the strobe gates and the extracted array on the taps, run low as while the channel searches (`make dll-strobe-load`, one `signoff sim` at each point, commit 2cd1334's circuits), ended at fast and -40 C on code 43 with vctl 0.5621 V, settle_error_ps -1.20 and lock in 69 cycles (4190 CPU s), as the estimate's search does (code 43, 0.5612 V, -1.24 ps, 69 cycles); at slow and 85 C it ended on code 9 with 0.8388 V, -2.93 ps and 93 cycles (2400 CPU s), against code 6, 0.8596 V, +1.58 ps and 84 cycles with the estimate. So at slow and 85 C the two disagree: a bench that starts locked from the estimate starts 3 codes and 21 mV from the channel's own search. The difference stands in the pending list.
 
 The trim bench (`bench/trim.sp`) drives the detector's two inputs from one clock through a delay_stage each, at the corner's lock level of vctl, steps the code from 0 to 63, and prints the reference path's delay against the feedback path's at codes 0, 32 and 63, and the largest, smallest and mean step. The arbiter bench (`bench/arbiter.sp`) steps the skew of tap16 against tap0 in 0.5 ps steps and prints the skew at which late changes (null_ps).
 
@@ -56,7 +56,7 @@ The tt rows come from `signoff sim signoff/presto_strobe.toml dll --corner tt` (
 | fast, 85 C | -1.35 | 85 | 1.06 | 31 | 0.579 | 0.60 | 0.40 | -4.37 | 6, 4 | 1350 |
 | tt, samples 1 to 5 | +0.57, -0.25, +0.74, -1.45, -4.06 | 96, 90, 92, 92, 99 | 1.04 to 1.67 | 24, 25, 31, 27, 32 | 0.641 | 7.25, 6.58, 4.96, 5.68, 5.98 | -10.5, -7.9, +1.7, -1.9, -2.6 | | | 911 to 923 |
 
-Every point settles within 5 ps of one period, so the lock row has a figure everywhere: 69 to 99 cycles from dll_rst, against 200. The hold's drift fell from 29 mV at fast and 85 C (earlier design) to at most 4.7 mV once both current sources are parked while held. The code sits at 6 of 63 at slow and 85 C, where the pump's up source has the least headroom (vctl 0.86 V on 1.08 V), so that corner has the least trim range left (about 10 ps). In the mismatch samples the strobe run, which has the real strobe gates on the taps and runs ten cycles, ends up to 10.5 ps away from the search run's settled delay; why the samples differ there while the corners agree within 4 ps has not been examined. The strobe rms stays at 5.0 to 7.3 ps.
+The dll bench also ran once at each crossed corner (notes on the crossed corners): every row of the line held there, with the settled error within 2.3 ps and codes 6 to 43. Every point settles within 5 ps of one period, so the lock row has a figure everywhere: 69 to 99 cycles from dll_rst, against 200. The hold's drift fell from 29 mV at fast and 85 C (earlier design) to at most 4.7 mV once both current sources are parked while held. The code sits at 6 of 63 at slow and 85 C, where the pump's up source has the least headroom (vctl 0.86 V on 1.08 V), so that corner has the least trim range left (about 10 ps). In the mismatch samples the strobe run, which has the real strobe gates on the taps and runs ten cycles, ends up to 10.5 ps away from the search run's settled delay; why the samples differ there while the corners agree within 4 ps has not been examined. The strobe rms stays at 5.0 to 7.3 ps.
 
 ## Design failures
 
@@ -74,3 +74,4 @@ Every point settles within 5 ps of one period, so the lock row has a figure ever
 | Parking the up source's gate alone, through a transmission gate from vbp, moved the net charge per cycle at the lock point at tt from -0.30 to -6.8 fC (2 um gates) and -2.3 fC (8 um gates) (charge deck of the lock search, tt). | The source's gate then sits behind the switch's resistance, so the source node's step at each pulse can move it; the gate itself was not probed. | Both sources are parked from vbp and the replica instead; the same deck gave -0.43 fC. |
 | Stacking the up and down source switches (each with its middle node parked at the far rail while off) cut the fast hold drift to -11 mV (pump_hold, fast), but moved the net charge per cycle at zero phase error at tt by up to 3 fC (pump_charge, tt). | The added gates load upb and dn and the parked middle node shares charge with the source node at each pulse. | Not used. |
 | The hold deck's control voltage fell about 90 mV as the clock was gated (fast, 85 C), so its hold figures started from an unlocked line. | The deck raised hold 7 ns after the last reference edge, after the line's last edge had reached the detector with no partner. | hold rises in the low phase after the last reference edge, as in strobe_control. |
+| The search with the real strobe load (`make dll-strobe-load`) stopped while ngspice read its netlist, with "device already exists" on vrun. | Its deck drove the strobe gates' run high from a source of its own, while the logic's idle inputs already held run low; and with run high the logic would not have changed the code. | The gates share the logic's run, held low as it is while the channel searches. |
