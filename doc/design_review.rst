@@ -190,7 +190,7 @@ The whole channel was run on a clean clone and against records that its benches 
 Review of the third landing and of the changed plan
 ---------------------------------------------------
 
-The channel was run on a clean clone and against records that its benches do not make, and its netlists, decks and measurement code were read; the plan as changed after it was then reviewed by hand. The cases that concern the timebase, the reports and the logic are covered here. V7 to V12, V15, V16 and W5 (the model's span, the opening kick, the ramp buffer, the ramp's memory and the noise bench's operating point) have no cover yet; of them, ``instants_at_pin``, ``top_cells_shift`` and the stretch ENOB stand in ``signoff/pending``.
+The channel was run on a clean clone and against records that its benches do not make, and its netlists, decks and measurement code were read; the plan as changed after it was then read in full. The cases that concern the timebase, the reports and the logic are covered here. V7 to V12, V15, V16 and W5 (the model's span, the opening kick, the ramp buffer, the ramp's memory and the noise bench's operating point) have no cover yet; of them, ``instants_at_pin``, ``top_cells_shift`` and the stretch ENOB stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -56,8 +56,10 @@ def bench_linearity(env, levels, state):
 
     The corner's other runs from the same locked state go beside them: a record triggered 2 ns
     after arm, and the trigger phases that once captured an empty enable word. The lock search's
-    runs and the mid-span flat record are shared runs: the pedestal and model benches at the same
-    corner make the same ones, and whichever bench comes first simulates them (shared_runs)."""
+    runs and the mid-span flat record are shared runs: the model bench at the same corner makes the
+    same ones, and the pulse and power benches at tt the same search, and whichever bench comes first
+    simulates them (shared_runs). The pedestal bench makes them too, but only in mismatch samples,
+    whose netlists are their own."""
     bottom, middle, top = PLACEMENT_LEVELS
     phases = trigger_sweep.CI_PHASES_PS
     with ThreadPoolExecutor(max_workers=5 + len(phases)) as pool:

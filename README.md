@@ -20,29 +20,30 @@ What sets the channel apart is its strobe. Every window opens on tap k and close
 
 ## Results
 
-Every block is simulated from its schematic with junction areas and estimated wire loads (cparasitic), except the cell array, which is drawn and simulated from its capacitance extraction in every bench. The Python model in `model/` gives the model rows (see doc/model.md). Each figure below comes from one `signoff run signoff/presto_strobe.toml` of the design before stage 0, the trim and the arbiter (the earlier sign-off run) on the named bench; the line's figures of this design are in the notes on the delay-locked line, and the datasheet lists every corner and the CPU time of each run.
+Every block is simulated from its schematic with junction areas and estimated wire loads (cparasitic), except the cell array, which is drawn and simulated from its capacitance extraction in every bench. The Python model in `model/` gives the model rows (see doc/model.md). Each figure below comes from the `signoff run signoff/presto_strobe.toml` inside one `.ci/run` of a clean clone of commit 95eb006 with an empty HOME (the CI run), on the named bench; the datasheet lists every corner and the CPU time of each run.
 
 | Figure | Value | Limit | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Recorded pulse width error | 1.85 ps | at most 25 ps | tt | schematic, extracted array | pulse, tt |
-| INL of a slow ramp after pedestal subtraction | 1.96, 2.07 and 1.34 LSB | at most 3 LSB | tt, slow, fast | schematic, extracted array | linearity, each corner |
+| Recorded pulse width error | 7.01 ps | at most 25 ps | tt | schematic, extracted array | pulse, tt |
+| INL of a slow ramp after pedestal subtraction | 1.52, 2.50 and 0.82 LSB | at most 3 LSB | tt, slow, fast | schematic, extracted array | linearity, each corner |
 | Converted cells | 16 | 16 | all | schematic, extracted array | linearity, all corners |
 | Bandwidth, pin to cell, the bench's (switch gates held at 1.2 vdd from a source, 5 fF a cell in place of its comparator; the channel's lies below) | 1684 MHz | at least 800 MHz | slow, 85 C | schematic, extracted array | bandwidth, slow |
-| Pedestal spread, mismatch samples | 1.41 to 1.92 mV in five samples | at most 6 mV | tt | schematic, extracted array | pedestal, tt |
-| Strobe rms from the 250 ps grid | 2.1 to 10.2 ps | at most 12 ps | all, both temperatures, and 5 samples | schematic, extracted array | dll, all corners |
-| Lock from reset | 13 to 20 cycles where declared | at most 200 cycles | not met at fast, tt -40 C, slow 85 C and in two samples | schematic | dll, all corners |
+| Pedestal spread, mismatch samples | 1.36 to 1.90 mV in five samples | at most 6 mV | tt | schematic, extracted array | pedestal, tt |
+| Strobe rms from the 250 ps grid | 0.60 to 0.99 ps at the six points, 4.96 to 7.26 ps in five samples | at most 12 ps | all, both temperatures, and 5 samples | schematic, extracted array | dll, all corners |
+| Lock from reset, through the logic's trim search | 84 to 99 cycles | at most 200 cycles | all, both temperatures | schematic | dll, all corners |
+| Settled line delay after the trim search, less one period | -3.08 to +0.62 ps at the six points, -4.23 to +0.71 ps in five samples | within 5 ps (the project's own) | all, both temperatures, and 5 samples | schematic | dll, all corners |
 | Slope ratio, 8-bit over 10-bit | 3.980 to 3.992 | 3.92 to 4.08 | all | schematic | ramp, all corners |
 | Stored-sample noise (.noise estimate) | 0.167 to 0.182 mV | at most 0.35 mV | all, 85 C | schematic, extracted array | noise, all corners |
-| Average power, one record and one 8-bit conversion | 0.558 mW | at most 3.5 mW | tt | schematic, extracted array | power, tt |
-| Model against transistors, mid-scale 8-bit code | 1, 1 and 1 LSB | at most 2 LSB | tt, slow, fast | model and schematic | model, each corner |
-| ENOB, 10-bit range, 20 MHz sine (stretch) | 6.75, 8.40 and 4.88 bits | at least 7.5 bits | tt, slow, fast | model | model, each corner |
-| Logic bench | 0 failures in 1732 checks | 0 | | RTL | logic |
-| Logic slack after routing, setup and hold, 5 % derate | 0.223 and 0.274 ns at slow, 0.809 and 0.116 ns at fast | at least 0 | slow and fast Liberty | routed logic | flow |
+| Average power, one record and one 8-bit conversion | 0.394 mW | at most 3.5 mW | tt | schematic, extracted array | power, tt |
+| Model against transistors, mid-scale 8-bit code | 1, 2 and 1 LSB | at most 2 LSB | tt, slow, fast | model and schematic | model, each corner |
+| ENOB, 10-bit range, 20 MHz sine (stretch) | 6.60, 8.36 and 4.87 bits | at least 7.5 bits | tt, slow, fast | model | model, each corner |
+| Logic bench | 0 failures in 5852 checks | 0 | | RTL | logic |
+| Logic slack after routing, setup and hold, 5 % derate | 0.240 and 0.275 ns at slow, 0.829 and 0.117 ns at fast | at least 0 | slow and fast Liberty | routed logic | flow |
 | Logic route violations | 0 | 0 | | routed logic | flow |
-| Logic power (flow's power report, stated activity) | 2.539 mW, 3.10 mW with the channel | channel sum at most 3.5 mW (goal) | typical Liberty | routed logic | flow |
-| Drawn array, tracking bandwidth to the farthest cell | 1802 MHz | at least 800 MHz | slow, 85 C | extracted | tracking, slow (`signoff/sca_array.toml`) |
+| Logic power (flow's power report, stated activity) | 2.687 mW, 3.08 mW with the channel | channel sum at most 3.5 mW (goal) | typical Liberty | routed logic | flow |
+| Drawn array, tracking bandwidth to the farthest cell | 1773 MHz | at least 800 MHz | slow, 85 C | extracted | tracking, slow (`signoff/sca_array.toml`, in the same CI run) |
 
-The rows of the project's own, each guarding a repair, are in the datasheet: the trigger index over the phases that once failed, a held cell with the pin at a rail, a trigger 2 ns after arm, and two that are not met, each cell's instant at the pin and the top cells after a step. The channel's record of the 300 ps-rise pulse at typical reads as a designer expects: the line starts from the searched lock voltage, the windows run for four turns, the trigger stops the record, the conversion ends after about 1.1 us, and the 16 codes read back in order from the oldest cell (the plot is made by `scripts/plot_pulse.py` from the pulse run of the sign-off run, with `make datasheet-plots`):
+The rows of the project's own, each guarding a repair, are in the datasheet: the trigger index over the phases that once failed, a held cell with the pin at a rail, a trigger 2 ns after arm, the line arbiter's null, the trim's range and steps, the settled line, and three that are not met, the arbiter's null under mismatch, each cell's instant at the pin and the top cells after a step. The channel's record of the 300 ps-rise pulse at typical reads as a designer expects: the line starts from the searched lock voltage, the windows run for four turns, the trigger stops the record, the conversion ends after about 1.1 us, and the 16 codes read back in order from the oldest cell (the plot is made by `scripts/plot_pulse.py` from the pulse run of the CI run, with `make datasheet-plots`):
 
 ![Pulse record at typical](doc/pulse_tt.png)
 

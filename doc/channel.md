@@ -17,7 +17,7 @@ The logic waits one count after it sees run fall, gates the clock, raises conv_e
 
 The record, line, dll and trigger decks solve with KLU, which took 184 CPU s against 266 s with the default solver for the first 20 ns of a record at tt (the two side by side on one machine); the held voltages of a whole flat record agreed within 0.07 mV and three cells' codes moved by one count. The counter clock reaches only the logic, so the benches give it as an event source (d_source) at 500 MHz. As an analog source its 1300 edges in a conversion would force ten times as many analog time steps. Every other input comes through 50 ohm with 50 ps edges.
 
-Benches at one corner share the runs that they make alike (`scripts/shared_runs.py`). The linearity, pedestal, pulse, power and model benches all search the locked state, and the linearity, pedestal and model benches all take the same mid-span flat record, so at each corner of a sign-off run those are simulated once: the first bench to reach a run simulates it under a lock in `build/shared_runs`, keeps its log and the files that it wrote (waveforms, the logic's log), and a bench that reaches the same run waits for it and takes them, with no CPU of its own (its log says so). A run is keyed by what ngspice reads: the deck with its folder's paths taken out, the contents of the corner header and netlist, the folder's files that the deck names or that the logic reads (locked_trim.txt), the compiled logic, the `.spiceinit` files and the ngspice binary, so a run in another corner, sample or design is simulated anew; a run that fails is not kept. The lock search's decks hold the line level alone, which is all that they place, so a planted fault in the channel level leaves them as they are. Without it, each of the five benches would search the locked state at each of its corners, and three of them would simulate the flat record.
+Benches at one corner share the runs that they make alike (`scripts/shared_runs.py`). The linearity, pulse, power and model benches all search the locked state, and the linearity and model benches take the same mid-span flat record, so at each corner of a sign-off run those are simulated once: the first bench to reach a run simulates it under a lock in `build/shared_runs`, keeps its log and the files that it wrote (waveforms, the logic's log), and a bench that reaches the same run waits for it and takes them, with no CPU of its own (its log says so). A run is keyed by what ngspice reads: the deck with its folder's paths taken out, the contents of the corner header and netlist, the folder's files that the deck names or that the logic reads (locked_trim.txt), the compiled logic, the `.spiceinit` files and the ngspice binary, so a run in another corner, sample or design is simulated anew; a run that fails is not kept. The lock search's decks hold the line level alone, which is all that they place, so a planted fault in the channel level leaves them as they are. The pedestal bench makes the same search and record, but only in mismatch samples, each with netlists of its own, so its runs are simulated anew. In the CI run of commit 95eb006 the model bench took the search and the flat record at all three corners and the pulse and power benches the search at tt, all from the linearity bench (datasheet, CPU time), and the range fault's copy of the model bench took the search too.
 
 ## The logic inside a record
 

@@ -44,7 +44,7 @@ The pump bench (`bench/pump_charge.sp`) drives both detector inputs from one clo
 
 ## Results
 
-The tt rows come from `signoff sim signoff/presto_strobe.toml dll --corner tt` (commit 4523c87's design, extracted array in the strobe run; the hold run at -40 C was stopped before it ended). The slow and fast rows come from `scripts/dll_bench.py` run by hand in a folder of its own with signoff's header of that corner and the array's schematic in place of its extraction; at slow and -40 C the strobe and hold runs were run again from the searched state after the strobe run's measure window was widened (it had missed one closing edge that fell on the window's end). The CI run of the committed design repeats all of them.
+The tt rows come from `signoff sim signoff/presto_strobe.toml dll --corner tt` (commit 4523c87's design, extracted array in the strobe run; the hold run at -40 C was stopped before it ended). The slow and fast rows come from `scripts/dll_bench.py` run alone in a folder of its own with signoff's header of that corner and the array's schematic in place of its extraction; at slow and -40 C the strobe and hold runs were run again from the searched state after the strobe run's measure window was widened (it had missed one closing edge that fell on the window's end). The CI run of the committed design repeats all of them.
 
 | Point | settle_error_ps | lock_cycles | ripple_ps | trim code | vctl (V) | strobe_rms_ps | strobe_settle_error_ps | hold change (mV) | relock, grid relock (cycles) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|

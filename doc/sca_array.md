@@ -76,7 +76,7 @@ You run it while working with
 | bus_cap_ff, every cell holding | 197 | 195 | 195 | 194 | 193 | 192 |
 | CPU time (s) | 4.6 | 1.6 | 1.8 | 1.5 | 1.6 | 1.6 |
 
-The limit is 800 MHz at slow, at both temperatures. The top of the span is the lowest at every corner, since the switch NMOS has the least overdrive there. The four tracking cells differ in group delay by 0.16 ps at most, and only the cells at the ends of the group, whose neighbours hold, differ from the two in the middle. The group delay is taken at 100 MHz.
+The table is from an earlier run of the bench at each corner; the clean-clone CI run of commit 95eb006 gave bw_mhz 2231 MHz at slow and -40 C and 1773 MHz at 85 C, and the bench was not run again at tt and fast. The limit is 800 MHz at slow, at both temperatures. The top of the span is the lowest at every corner, since the switch NMOS has the least overdrive there. The four tracking cells differ in group delay by 0.16 ps at most, and only the cells at the ends of the group, whose neighbours hold, differ from the two in the middle. The group delay is taken at 100 MHz.
 
 The extracted wiring on the bus is 97.4 fF (bus_wire_ff), against the schematic's estimate of 60 fF (bus_wire_estimate_ff). About 20 fF of it is the TopMetal2 strip, by the layout script's estimate, and the rest lies in the drain straps and landing stacks of the 18 columns and their coupling to the cells and gate lines. With the junctions of the 36 switches, the bus carries about 195 fF while every cell holds.
 
